@@ -1,23 +1,56 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
-CONFIG := signoff/sram.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+GENERATED := spice/array.spice benches/rw_stimulus.inc benches/wake_stimulus.inc benches/active_stimulus.inc
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all netlists generated check-generated sim test pytest signoff clean
 
 all: netlists rtl
 
+include flow/rtl.mk
+
 netlists: $(NETLISTS)
 
-# xschem needs its own folder under HOME, which CI's empty HOME lacks
+# xschem needs its own folder under HOME, which an empty HOME lacks
 build/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	$(XSCHEM) -o $(dir $@) -N $(notdir $@) $<
-	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# committed generated files must match their generators
+generated:
+	$(PYTHON) spice/make_array.py > spice/array.spice
+	$(PYTHON) benches/make_sequences.py
+
+check-generated:
+	@mkdir -p build/generated
+	$(PYTHON) spice/make_array.py > build/generated/array.spice
+	$(PYTHON) benches/make_sequences.py --out build/generated
+	cmp spice/array.spice build/generated/array.spice
+	for name in rw wake active; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc; \
+	  cmp benches/$${name}_accesses.csv build/generated/$${name}_accesses.csv; done
+
+sim: all
+	signoff sim signoff/sram.toml rw --corner tt
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
+	done
+
+test: check-generated pytest signoff
 
 clean:
 	rm -rf build spec
