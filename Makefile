@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-GENERATED := spice/array.spice benches/rw_stimulus.inc benches/wake_stimulus.inc benches/active_stimulus.inc
+GENERATED := spice/array.spice spice/row_decoder.spice benches/rw_stimulus.inc benches/wake_stimulus.inc benches/active_stimulus.inc
 
 .PHONY: all netlists generated check-generated sim test pytest signoff clean
 
@@ -27,13 +27,16 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 # committed generated files must match their generators
 generated:
 	$(PYTHON) spice/make_array.py > spice/array.spice
+	$(PYTHON) spice/make_row_decoder.py > spice/row_decoder.spice
 	$(PYTHON) benches/make_sequences.py
 
 check-generated:
 	@mkdir -p build/generated
 	$(PYTHON) spice/make_array.py > build/generated/array.spice
 	$(PYTHON) benches/make_sequences.py --out build/generated
+	$(PYTHON) spice/make_row_decoder.py > build/generated/row_decoder.spice
 	cmp spice/array.spice build/generated/array.spice
+	cmp spice/row_decoder.spice build/generated/row_decoder.spice
 	for name in rw wake active; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc; \
 	  cmp benches/$${name}_accesses.csv build/generated/$${name}_accesses.csv; done
 

@@ -14,7 +14,7 @@ vrwl rwl_in 0 pwl(0 0 2.2n 0 2.4n {vdd} 7n {vdd} 7.2n 0)
 vrpre rpre_in 0 pwl(0 0 2n 0 2.2n {vdd} 7n {vdd} 7.2n 0)
 vtrim0 trim0_in 0 {trim0}
 vtrim1 trim1_in 0 {trim1}
-xbuf_rwl rwl_in 0 0 vvdd vvdd rwl sky130_fd_sc_hd__buf_2
+xbuf_rwl rwl_in 0 0 vvdd vvdd rwl sky130_fd_sc_hd__buf_4
 xbuf_rpre rpre_in 0 0 vdd vdd rpre_n sky130_fd_sc_hd__buf_2
 xbuf_trim0 trim0_in 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbuf_trim1 trim1_in 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2

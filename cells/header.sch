@@ -10,7 +10,7 @@ C {ipin.sym} -300 -260 0 0 {name=p3 lab=DISCHARGE}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=VVDD}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=VSS}
-T {weak stage: charges about 9 pF to 95% within 40 ns at sf_cold, limits the inrush on VDD} 0 -260 0 0 0.2 0.2 {}
+T {weak stage: brings about 8 pF to 95% in under 20 ns at sf_cold and keeps the inrush on VDD near 1 mA} 0 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -150 0 0 {name=M1 W=16 L=0.15 model=pfet_01v8_hvt}
 C {lab_pin.sym} 20 -180 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=HDR_WEAK_N}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 20 0 0 {name=l21 lab=VVDD}
 C {lab_pin.sym} -20 50 0 0 {name=l22 lab=DISCHARGE}
 C {lab_pin.sym} 20 80 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 50 0 0 {name=l24 lab=VSS}
-T {VVDD decoupling, nfet gate capacitors, L = 2 um keeps the channel RC under 50 ps} 300 -40 0 0 0.2 0.2 {}
+T {VVDD decoupling, about 5 pF of nfet gate, L = 2 um keeps the channel RC short} 300 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 50 0 0 {name=M7 W=100 L=2 model=nfet_01v8}
 C {lab_pin.sym} 320 20 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 280 50 0 0 {name=l26 lab=VVDD}

@@ -8,7 +8,7 @@ C {ipin.sym} -300 -300 0 0 {name=p1 lab=A}
 C {opin.sym} -260 -280 0 0 {name=p2 lab=WL}
 C {iopin.sym} -300 -260 0 0 {name=p3 lab=VVDD}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=VSS}
-T {sized for 32 access gates and 11 fF of wire, 150 ps rise at tt} 60 -160 0 0 0.2 0.2 {}
+T {32 access gates and 11 fF of wire: 76 ps rise at tt, 124 ps at ss_cold} 60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 W=6 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 20 -180 0 0 {name=l1 lab=VVDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=A}

@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 20 0 0 {name=l5 lab=SLEEP_N}
 C {lab_pin.sym} -20 50 0 0 {name=l6 lab=SLEEP}
 C {lab_pin.sym} 20 80 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 50 0 0 {name=l8 lab=VSS}
-T {WLEN comes from VVDD, but SLEEP_N opens the stack first, so no current flows while WLEN sits between rails} 200 -260 0 0 0.2 0.2 {}
+T {WLEN comes from VVDD. SLEEP_N holds the stack off while SLEEP is 1, so a WLEN between the rails during the ramp draws no current} 200 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=M3 W=2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 220 -180 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 180 -150 0 0 {name=l10 lab=WLEN}

@@ -100,15 +100,13 @@ def name_nets(module, port_order):
         nets.taken.add(port.lower())
         nets.by_bit[bit] = port
 
-    # public net names next, hidden ones get n<bit> on first use
-    for name, net in module.get("netnames", {}).items():
-        if net.get("hide_name", 0):
-            continue
-        bits = net.get("bits", [])
+    # public single-bit names, then bits of public vectors, and hidden nets get n<bit> on first use
+    public = [(name, net.get("bits", [])) for name, net in module.get("netnames", {}).items()
+              if not net.get("hide_name", 0)]
+    for name, bits in sorted(public, key=lambda item: len(item[1]) != 1):
         for index, bit in enumerate(bits):
             if isinstance(bit, int) and bit not in nets.by_bit:
-                base = spice_name(name) if len(bits) == 1 else f"{spice_name(name)}_{index}"
-                nets.claim(bit, base)
+                nets.claim(bit, spice_name(name) if len(bits) == 1 else f"{spice_name(name)}_{index}")
     return nets
 
 
@@ -210,6 +208,7 @@ def main(argv=None):
                     args.ports.split() if args.ports else None)
     except NetlistError as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
+        Path(args.output).unlink(missing_ok=True)
         return 1
     return 0
 
