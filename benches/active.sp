@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 + v(xsram.wl6) v(xsram.wl7) v(xsram.wl8) v(xsram.wl9) v(xsram.wl10) v(xsram.wl11) v(xsram.wl12) v(xsram.wl13)
 + v(xsram.wl14) v(xsram.wl15)
 + i(vdd)
-.tran 25p 925n
+.tran 25p 925n 0 500p
 
 .control
 run

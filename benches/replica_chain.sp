@@ -109,7 +109,7 @@ csob16 sob16 0 5f
 * control and output latches at the far end
 csae_end sae16 0 10f
 
-.tran 5p 12n
+.tran 5p 20n
 .save v(vdd) v(rwl) v(sae16) v(rpre_n) v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5)
 
 .control
@@ -128,8 +128,9 @@ meas tran stage2 trig v(xchain.wl2) val=$&half rise=1 targ v(xchain.wl3) val=$&h
 meas tran stage3 trig v(xchain.wl3) val=$&half rise=1 targ v(xchain.wl4) val=$&half rise=1
 meas tran stage4 trig v(xchain.wl4) val=$&half rise=1 targ v(xchain.wl5) val=$&half rise=1
 meas tran inverter1 trig v(xchain.rbl1) val=$&half fall=1 targ v(xchain.wl2) val=$&half rise=1
-meas tran rbl_reset_low min v(xchain.rbl4) from=11n to=12n
-meas tran sae_reset max v(sae16) from=11n to=12n
+meas tran reset trig v(rpre_n) val=$&half fall=1 targ v(sae16) val=$&half fall=1
+meas tran rbl_reset_low min v(xchain.rbl4) from=19n to=20n
+meas tran sae_reset max v(sae16) from=19n to=20n
 let wl_to_sae_ns = wl_to_sae * 1e9
 let rwl_edge_ps = rwl_rise * 1e12
 let rbl1_min_v = rbl1_min
@@ -142,9 +143,10 @@ let stage_ps[1] = stage2 * 1e12
 let stage_ps[2] = stage3 * 1e12
 let stage_ps[3] = stage4 * 1e12
 let inverter1_ps = inverter1 * 1e12
+let reset_ns = reset * 1e9
 let reset_rbl_v = rbl_reset_low
 let reset_sae_v = sae_reset
-print wl_to_sae_ns rwl_edge_ps rbl1_min_v rbl2_min_v rbl3_min_v rbl4_min_v inverter1_ps reset_rbl_v reset_sae_v
+print wl_to_sae_ns rwl_edge_ps rbl1_min_v rbl2_min_v rbl3_min_v rbl4_min_v inverter1_ps reset_ns reset_rbl_v reset_sae_v
 print stage_ps
 .endc
 .end

@@ -16,7 +16,7 @@ xinverter1 rbl1 wl2 VDD VSS replica_inverter
 xdummy_pre1 rbl1 VDD VDD VDD precharge
 xdummy_write1 rbl1 VDD VSS VSS VDD VSS write_driver
 xdummy_sense1 rbl1 VDD VSS dummy_so1 dummy_sob1 VDD VSS sense_amp
-xcap1 rbl1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcap1 rbl1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
 cwire1 rbl1 VSS 4.2f
 cstrap1 rbl1 VSS 0.4f
 cwl1 RWL VSS 1.2f
@@ -37,7 +37,7 @@ xinverter2 rbl2 wl3 VDD VSS replica_inverter
 xdummy_pre2 rbl2 VDD VDD VDD precharge
 xdummy_write2 rbl2 VDD VSS VSS VDD VSS write_driver
 xdummy_sense2 rbl2 VDD VSS dummy_so2 dummy_sob2 VDD VSS sense_amp
-xcap2 rbl2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcap2 rbl2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
 cwire2 rbl2 VSS 4.2f
 cstrap2 rbl2 VSS 0.4f
 cwl2 wl2 VSS 1.2f
@@ -58,7 +58,7 @@ xinverter3 rbl3 wl4 VDD VSS replica_inverter
 xdummy_pre3 rbl3 VDD VDD VDD precharge
 xdummy_write3 rbl3 VDD VSS VSS VDD VSS write_driver
 xdummy_sense3 rbl3 VDD VSS dummy_so3 dummy_sob3 VDD VSS sense_amp
-xcap3 rbl3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcap3 rbl3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
 cwire3 rbl3 VSS 4.2f
 cstrap3 rbl3 VSS 0.4f
 cwl3 wl3 VSS 1.2f
@@ -79,7 +79,7 @@ xinverter4 rbl4 wl5 VDD VSS replica_inverter
 xdummy_pre4 rbl4 VDD VDD VDD precharge
 xdummy_write4 rbl4 VDD VSS VSS VDD VSS write_driver
 xdummy_sense4 rbl4 VDD VSS dummy_so4 dummy_sob4 VDD VSS sense_amp
-xcap4 rbl4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcap4 rbl4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
 cwire4 rbl4 VSS 4.2f
 cstrap4 rbl4 VSS 0.4f
 cwl4 wl4 VSS 1.2f

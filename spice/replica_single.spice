@@ -33,8 +33,8 @@ xdummy_write rbl rbl VSS VSS VDD VSS write_driver
 xdummy_sense rbl rbl VSS dummy_so dummy_sob VDD VSS sense_amp
 
 * two capacitor units against one on each chain stage
-xcap_a rbl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcap_b rbl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcap_a rbl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
+xcap_b rbl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
 
 * array and periphery bitline wire, 42 um, and the strap to the inverter
 cwire rbl VSS 8.4f
