@@ -8,6 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+READPATH_CELLS := sense_amp precharge write_driver replica_row replica_trim_gate replica_inverter replica_precharge sae_driver
+OWN_SYMBOLS := clock_buffer input_latch access_control output_latch rpre_gate
 GENERATED := spice/array.spice spice/row_decoder.spice benches/rw_stimulus.inc benches/wake_stimulus.inc benches/active_stimulus.inc
 
 .PHONY: all netlists generated check-generated sim test pytest signoff clean
@@ -26,14 +28,22 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 
 # committed generated files must match their generators
 generated:
+	$(PYTHON) cells/make_readpath.py
+	$(PYTHON) cells/symbol.py $(OWN_SYMBOLS:%=cells/%.sch)
 	$(PYTHON) spice/make_array.py > spice/array.spice
 	$(PYTHON) spice/make_row_decoder.py > spice/row_decoder.spice
 	$(PYTHON) benches/make_sequences.py
 
 check-generated:
+	$(PYTHON) cells/make_readpath.py
+	$(PYTHON) cells/symbol.py $(OWN_SYMBOLS:%=cells/%.sch)
 	@mkdir -p build/generated
 	$(PYTHON) spice/make_array.py > build/generated/array.spice
 	$(PYTHON) benches/make_sequences.py --out build/generated
+	$(PYTHON) cells/make_readpath.py build/generated
+	$(PYTHON) cells/symbol.py --out build/generated $(OWN_SYMBOLS:%=cells/%.sch)
+	for cell in $(READPATH_CELLS) $(OWN_SYMBOLS); do cmp cells/$$cell.sym build/generated/$$cell.sym; done
+	for cell in $(READPATH_CELLS); do cmp cells/$$cell.sch build/generated/$$cell.sch; done
 	$(PYTHON) spice/make_row_decoder.py > build/generated/row_decoder.spice
 	cmp spice/array.spice build/generated/array.spice
 	cmp spice/row_decoder.spice build/generated/row_decoder.spice

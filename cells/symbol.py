@@ -37,5 +37,6 @@ def symbol(schematic):
 
 
 if __name__ == "__main__":
-    for path in map(Path, sys.argv[1:]):
-        path.with_suffix(".sym").write_text(symbol(path))
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 and sys.argv[1] == "--out" else None
+    for path in map(Path, sys.argv[3:] if out else sys.argv[1:]):
+        (out / path.with_suffix(".sym").name if out else path.with_suffix(".sym")).write_text(symbol(path))

@@ -28,7 +28,8 @@ stands in ``signoff/pending``.
      - blocker
      - The replica precharge is on VDD, gated by ``rpre_gate``, an always-on NOR that holds it on while
        SLEEP is 1 or while VVDD (and so ACC_N) is low.
-     - ``wake`` at ff_hot printing ``rbl_sleep_min_v`` and ``rwl_sleep_max_v`` beside ``idd_sleep_ua``;
+     - ``wake`` at ff_hot printing ``rbl1_sleep_min_v`` to ``rbl4_sleep_min_v`` and ``rwl1_sleep_max_v`` to
+       ``rwl4_sleep_max_v`` beside ``idd_sleep_ua``;
        ``replica_sleep`` with VVDD held at 0 V.
    * - 3
      - With the clock running in sleep, the sequencer's flops and a VDD clock buffer for the input registers

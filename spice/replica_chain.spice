@@ -3,6 +3,9 @@
 
 .subckt replica_chain RWL RPRE_N TRIM0 TRIM1 SAE VDD VVDD VSS
 
+* each stage's periphery dummy is one bitline side of real cells, off and supplied from VDD,
+* so that no path opens from a replica bitline to the collapsed VVDD in sleep
+
 * stage 1
 xrow1_0 rbl1 rbl1 RWL VDD VSS replica_row
 xtrim1_1 RWL TRIM0 twl1_1 VDD VSS replica_trim_gate

@@ -39,7 +39,12 @@ Note that the periphery dummy is made of whole cells, so a stage carries one bit
 
 Cr and Co were separated from the total capacitance of a stage bitline (Cs = Cr/2 + Co) and of the reference (Cref = Cr + Co), so Cr = 2 (Cref - Cs) and Co = 2 Cs - Cref. The totals come from a small-signal AC run on both lines at the precharge level and at half the supply with every wordline low.
 
-CAP_TABLE
+| At ss_cold | At VDD (fF) | At VDD/2 (fF) | Mean (fF) |
+| --- | --- | --- | --- |
+| Stage bitline Cs | 45.1 | 39.0 | 42.1 |
+| Reference Cref | 85.7 | 75.3 | 80.5 |
+
+This gives Cr = 76.8 fF and Co = 3.7 fF, and a bitline term (Cr/2 + Co)/(sqrt(2) (Cr + Co)) of 0.370 against the budget of 0.40. The capacitor units are most of Cr, which is why Co (inverter gate, precharge drain, strap) stays below 5% of it.
 
 ## Results
 
@@ -53,12 +58,21 @@ WL to SAE is measured from RWL at 50% to SAE at 50% at the far sense amplifier, 
 | sf_cold | 1.64 | 1.38 | 1.29 | 1.24 | 2.81 | 0.001 |
 | fs_hot | 1.86 | 1.47 | 1.32 | 1.25 | 1.75 | 0.002 |
 
-The default code meets the 1.0 to 2.0 ns budget at tt, sf_cold and fs_hot. It misses it at ss_cold (2.44 ns) and at ff_hot (0.83 ns), because the replica cell current and the cold PMOS delay spread by about 2.9 times between those two corners, more than the budget's factor of 2. Read access at ss_cold keeps margin to the specification's 8 ns limit with the planned 1.5 ns CLK to WL and 1.3 ns SAE to Q.
+The default code meets the 1.0 to 2.0 ns budget at tt, sf_cold and fs_hot. It misses it at ss_cold (2.44 ns) and at ff_hot (0.83 ns), because the replica cell current and the cold PMOS delay spread by about 2.9 times between those two corners, more than the budget's factor of 2. With the planned 1.5 ns CLK to WL and 1.3 ns SAE to Q, read access at ss_cold comes to about 5.2 ns, inside the 8 ns limit but past the 5 ns stretch row and the 4.5 ns budget.
 
-In sleep (VVDD at 0 V, RPRE_N low, trim code 11, 400 ns) every replica bitline stays at VDD and every replica wordline below 0.1 uV at tt and ff_hot, and the chain with its bench buffers draws 0.82 uA from VDD at ff_hot.
+In sleep (VVDD at 0 V, RPRE_N low, trim code 11, 400 ns) every replica bitline stays at VDD and every replica wordline below 0.1 uV at ss_cold and ff_hot, and the chain with its bench buffers draws 0.82 uA from VDD at ff_hot.
 
-MC_TABLE
+The mismatch bench runs the chain at the default code, the reference and one column reading a stored 1 (BLB falls, the other 15 rows store 0 and leak into BL), with the wordline and both replica wordlines from their own buf_4 loaded as a wordline. Over 40 samples at ss_cold:
+
+| Figure | Value |
+| --- | --- |
+| sae_ns, mean and sigma | 2.45 ns, 76.7 ps |
+| sae_single_ns, sigma | 173.9 ps |
+| Sigma ratio | 0.441 (budget 0.45, limit 0.7) |
+| Smallest bl_diff_mv | 1507 mV (limit 100 mV) |
+
+The reference fired and the column read 1 in every sample. The bitline has fully discharged by the time SAE fires, because four stages each wait for their own bitline to reach the trip point. The stage inverters' share of the chain's variance was not simulated on its own. Taking the bitline term as the share that the cells alone would give, it is 1 - (0.370 x 173.9 / 76.7)^2, about 30%, at the edge of the 30% budget and within the spread of a 40-sample sigma.
 
 The sense amplifier's offset, from a staircase of 1 mV steps with SAE pulsed in each step, has a sigma of 8.2 mV over 40 samples at tt (from -15.5 mV to 20.5 mV), inside the specification's 10 mV stretch row.
 
-WRITE_TABLE
+A write check of one column at fs_hot (1 ns wordline pulse, WE with it, cell in row 0) flipped the cell 353 ps after WL at 50% when writing 1 and 293 ps when writing 0, inside half of the pulse.
