@@ -12,7 +12,7 @@ READPATH_CELLS := sense_amp precharge write_driver replica_row replica_trim_gate
 OWN_SYMBOLS := clock_buffer input_latch access_control output_latch rpre_gate
 GENERATED := spice/array.spice spice/row_decoder.spice benches/rw_stimulus.inc benches/wake_stimulus.inc benches/active_stimulus.inc
 
-.PHONY: all netlists generated check-generated sim test pytest signoff clean
+.PHONY: all netlists generated check-generated sim test pytest signoff plots clean
 
 all: netlists rtl
 
@@ -62,6 +62,11 @@ signoff: all
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
+
+# the datasheet's curves, from a tt run of snm and rw (matplotlib is needed here only)
+plots: all
+	signoff sim signoff/sram.toml snm rw --corner tt --out build/plots
+	PYTHONPATH=. $(PYTHON) doc/plots.py --butterfly build/plots/spec/snm/tt/butterfly.txt --waves build/plots/spec/rw/tt/rw_waves.txt
 
 test: check-generated pytest signoff
 

@@ -106,13 +106,18 @@ class Sequence:
         Path(path).write_text("\n".join(lines) + "\n")
 
 
+# twelve words a pass keep one corner's run under 15 CPU minutes; they still reach every predecode line,
+# and consecutive rows alternate in parity, so every read after the first of a pass toggles all bits
+RW_ROWS = (0, 1, 2, 3, 4, 5, 10, 11, 12, 13, 14, 15)
+
+
 def rw(period):
     sequence = Sequence()
     sequence.wake()
     for inverse in (False, True):
-        for row in range(WIDTH):
+        for row in RW_ROWS:
             sequence.access(period, row, True, checkerboard(row, inverse))
-        for row in range(WIDTH):
+        for row in RW_ROWS:
             sequence.read(period, row, checkerboard(row, inverse))
     sequence.finish(period)
     return sequence

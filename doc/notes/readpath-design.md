@@ -76,3 +76,12 @@ The reference fired and the column read 1 in every sample. The bitline has fully
 The sense amplifier's offset, from a staircase of 1 mV steps with SAE pulsed in each step, has a sigma of 8.2 mV over 40 samples at tt (from -15.5 mV to 20.5 mV), inside the specification's 10 mV stretch row.
 
 A write check of one column at fs_hot (1 ns wordline pulse, WE with it, cell in row 0) flipped the cell 353 ps after WL at 50% when writing 1 and 293 ps when writing 0, inside half of the pulse.
+
+## Runs
+
+The figures above come from these runs on 2026-12-23, each with a private configuration that listed the same
+leaf cells and decks as signoff/sram.toml: `signoff sim CONFIG replica_chain --corner C --at trim=0,1,2,3` at each
+of the five corners, `signoff sim CONFIG replica_sleep --corner ff_hot` and `--corner ss_cold`,
+`signoff sim CONFIG mc --samples 40 --corner ss_cold` and `signoff sim CONFIG offset --samples 40 --corner tt`.
+The capacitance split and the write check came from two small decks that are not kept in the project, so those
+two figures are not reproduced by any committed bench.
