@@ -35,7 +35,33 @@ root of 2M against a single replica bitline.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists with estimated wire loads, from the design runs of 2026-12-23
+(`signoff sim signoff/sram.toml BENCH --corner C`); the replica chain and the sense amplifier are not drawn yet,
+so no figure is from an extracted layout. The worst corner is given.
+
+| Row | Limit | Worst (schematic) | At | Status |
+| --- | --- | --- | --- | --- |
+| Bit errors, checkerboard and inverse | 0 | 0 | every corner | met |
+| Read access time | at most 8 ns (stretch 5 ns) | 4.86 ns | ss_cold | met on the schematic; extracted core pending |
+| Read SNM, no mismatch | at least 120 mV | 303 mV | sf_cold | met |
+| SAE delay sigma ratio, 40 samples | at most 0.7 | 0.441 | ss_cold | met |
+| Smallest bitline differential at SAE | at least 100 mV | 1507 mV | ss_cold | met |
+| Wake-up to first correct read, 20 MHz | at most 250 ns | 202.8 ns | ss_cold | met |
+| Retained bits read wrong | 0 | 0 | every corner | met |
+| Supply current, 20 MHz, read and write | at most 200 uA | 75.4 uA | tt | met |
+| Sleep current | at most 5 uA | 3.20 uA | ff_hot | met |
+| Sense amplifier offset sigma (stretch) | below 10 mV | 8.2 mV | tt | met |
+| Model agreement, logic bench, flow | see the specification | not built | | pending |
+
+| Corner | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Highest unaddressed WL (V) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 2.32 | 0.50 | 1.14 | 0.70 | 0.005 |
+| ss_cold | 4.86 | 0.86 | 2.42 | 1.58 | 0.003 |
+| ff_hot | 1.76 | 0.41 | 0.85 | 0.51 | 0.007 |
+| sf_cold | 3.85 | 0.79 | 1.60 | 1.47 | 0.003 |
+| fs_hot | 3.70 | 0.73 | 1.92 | 1.07 | 0.004 |
+
+The access parts come from the rw runs with sixteen words a pass, before the sequence was cut to twelve.
 
 ## Tools
 
