@@ -35,33 +35,50 @@ root of 2M against a single replica bitline.
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads, from the design runs of 2026-12-23
-(`signoff sim signoff/sram.toml BENCH --corner C`); the replica chain and the sense amplifier are not drawn yet,
-so no figure is from an extracted layout. The worst corner is given.
+The table is spec/table.md of the CI run of 2026-12-23 (`bash .ci/run` in a clean clone of commit 1546326, which
+ran `signoff run signoff/sram.toml`). Every figure is from the schematic netlists with estimated wire loads. The
+replica chain and the sense amplifier are not drawn yet, so no figure is from an extracted layout, although two
+rows of the specification ask for the extracted core. The verdict was SIGNOFF OPEN, with the model, logic and flow
+rows listed in signoff/pending.
 
-| Row | Limit | Worst (schematic) | At | Status |
-| --- | --- | --- | --- | --- |
-| Bit errors, checkerboard and inverse | 0 | 0 | every corner | met |
-| Read access time | at most 8 ns (stretch 5 ns) | 4.86 ns | ss_cold | met on the schematic; extracted core pending |
-| Read SNM, no mismatch | at least 120 mV | 303 mV | sf_cold | met |
-| SAE delay sigma ratio, 40 samples | at most 0.7 | 0.441 | ss_cold | met |
-| Smallest bitline differential at SAE | at least 100 mV | 1507 mV | ss_cold | met |
-| Wake-up to first correct read, 20 MHz | at most 250 ns | 202.8 ns | ss_cold | met |
-| Retained bits read wrong | 0 | 0 | every corner | met |
-| Supply current, 20 MHz, read and write | at most 200 uA | 75.4 uA | tt | met |
-| Sleep current | at most 5 uA | 3.20 uA | ff_hot | met |
-| Sense amplifier offset sigma (stretch) | below 10 mV | 8.2 mV | tt | met |
-| Model agreement, logic bench, flow | see the specification | not built | | pending |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse written and read back, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Bit errors on checkerboard and inverse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Read access time, clock to valid data, extracted core | at most 8 | 4.8624 | ns | ss_cold | 1.747 | 4.8624 | met on the schematic |
+| Read access time, stretch, extracted core | at most 5 | 4.8624 | ns | ss_cold | 1.747 | 4.8624 | met on the schematic (stretch) |
+| SAE delay sigma, four-stage dual replica bitline | no limit | 0.076732 | ns | ss_cold, sigma of 40 samples | 0.076732 | 0.076732 | measured on the schematic (stretch) |
+| SAE delay sigma, single replica bitline of equal rows (reference) | no limit | 0.17388 | ns | ss_cold, sigma of 40 samples | 0.17388 | 0.17388 | measured on the schematic (stretch) |
+| Smallest bitline differential at SAE firing across the mismatch run | at least 100 | 1507.3 | mV | ss_cold sample 28 | 1507.3 | 1509.1 | met on the schematic |
+| Read static noise margin, no mismatch, schematic | at least 120 | 303.05 | mV | sf_cold | 303.05 | 413.37 | met on the schematic |
+| Wake-up from enable to first correct read, 20 MHz clock | at most 250 | 202.79 | ns | ss_cold | 199.72 | 202.79 | met on the schematic |
+| Retained bits read wrong after sleep and wake-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Supply current, 20 MHz, alternating read and write | at most 200 | 75.927 | uA | tt | 75.927 | 75.927 | met on the schematic |
+| Sleep supply current | at most 5 | 3.1967 | uA | ff_hot | 3.1967 | 3.1967 | met on the schematic |
+| Sense amplifier offset sigma | at most 10 | 8.1832 | mV | tt, sigma of 40 samples | 8.1832 | 8.1832 | met on the schematic (stretch) |
+| Real-number model against the transistors, read access time | at most 10 |  | % |  |  |  | not measured |
+| Self-checking bench of the wake-up sequencer and the macro model | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Setup slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The SAE sigma ratio (goal at most 0.7) is 0.441. The access time splits as below, worst over the reads that toggle
+every bit, from the same run.
 
 | Corner | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Highest unaddressed WL (V) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 2.32 | 0.50 | 1.14 | 0.70 | 0.005 |
+| tt | 2.38 | 0.49 | 1.21 | 0.69 | 0.005 |
 | ss_cold | 4.86 | 0.86 | 2.42 | 1.58 | 0.003 |
-| ff_hot | 1.76 | 0.41 | 0.85 | 0.51 | 0.007 |
+| ff_hot | 1.75 | 0.40 | 0.84 | 0.51 | 0.007 |
 | sf_cold | 3.85 | 0.79 | 1.60 | 1.47 | 0.003 |
-| fs_hot | 3.70 | 0.73 | 1.92 | 1.07 | 0.004 |
+| fs_hot | 3.64 | 0.72 | 1.88 | 1.04 | 0.004 |
 
-The access parts come from the rw runs with sixteen words a pass, before the sequence was cut to twelve.
+![read access at tt](doc/read_tt.png) ![read butterfly at tt](doc/butterfly_tt.png)
+
+The two plots were drawn by doc/plots.py from the tt waveforms of the same CI run (schematic); `make plots` draws them anew.
 
 ## Tools
 
