@@ -155,19 +155,17 @@ def measure(waves, accesses):
 
 
 def unaddressed(waves, accesses):
-    """Highest wordline that its cycle does not address, from the first access to the end of the run."""
+    """Highest wordline other than the addressed one, over the cycle of each access (reads and writes)."""
     if not accesses:
         return None
-    edges = sorted({clock_edge(waves, access.edge_ns) for access in accesses})
+    rows = {clock_edge(waves, access.edge_ns): access.row for access in accesses}
+    edges = sorted(rows)
     step = np.median(np.diff(edges)) if len(edges) > 1 else 50e-9
-    addressed = {round(clock_edge(waves, access.edge_ns), 12): access.row for access in accesses}
     highest = 0.0
     for start in edges:
         window = (waves.time >= start) & (waves.time < start + step)
-        chosen = addressed.get(round(start, 12))
-        for row, wave in enumerate(waves.wl):
-            if row != chosen and window.any():
-                highest = max(highest, float(wave[window].max()))
+        if window.any():
+            highest = max([highest] + [float(wave[window].max()) for row, wave in enumerate(waves.wl) if row != rows[start]])
     return highest
 
 
