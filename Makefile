@@ -28,6 +28,8 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 
 # committed generated files must match their generators
 generated:
+	$(PYTHON) benches/make_offset_staircase.py
+	$(PYTHON) benches/make_decoder_stimulus.py
 	$(PYTHON) cells/make_readpath.py
 	$(PYTHON) cells/symbol.py $(OWN_SYMBOLS:%=cells/%.sch)
 	$(PYTHON) spice/make_array.py > spice/array.spice
@@ -35,12 +37,18 @@ generated:
 	$(PYTHON) benches/make_sequences.py
 
 check-generated:
+	$(PYTHON) benches/make_offset_staircase.py
+	$(PYTHON) benches/make_decoder_stimulus.py
 	$(PYTHON) cells/make_readpath.py
 	$(PYTHON) cells/symbol.py $(OWN_SYMBOLS:%=cells/%.sch)
 	@mkdir -p build/generated
 	$(PYTHON) spice/make_array.py > build/generated/array.spice
 	$(PYTHON) benches/make_sequences.py --out build/generated
 	$(PYTHON) cells/make_readpath.py build/generated
+	$(PYTHON) benches/make_offset_staircase.py benches/offset.sp build/generated/offset.sp
+	$(PYTHON) benches/make_decoder_stimulus.py benches/decoder.sp build/generated/decoder.sp
+	cmp benches/offset.sp build/generated/offset.sp
+	cmp benches/decoder.sp build/generated/decoder.sp
 	$(PYTHON) cells/symbol.py --out build/generated $(OWN_SYMBOLS:%=cells/%.sch)
 	for cell in $(READPATH_CELLS) $(OWN_SYMBOLS); do cmp cells/$$cell.sym build/generated/$$cell.sym; done
 	for cell in $(READPATH_CELLS); do cmp cells/$$cell.sch build/generated/$$cell.sch; done

@@ -18,6 +18,7 @@ ctrim rwl vss 2.5f
 vdd vdd 0 {vdd}
 
 * accesses every 10 ns to rows 5 10 0 15 6 9, address moves 4 ns before WLEN
+* the va and vwlen lines are typed out by benches/make_decoder_stimulus.py
 va0 a0_source 0 pwl 0 {vdd} 11n {vdd} 11.2n 0 31n 0 31.2n {vdd} 41n {vdd} 41.2n 0 51n 0 51.2n {vdd}
 va1 a1_source 0 pwl 0 {vdd} 1n {vdd} 1.2n 0 11n 0 11.2n {vdd} 21n {vdd} 21.2n 0 31n 0 31.2n {vdd} 51n {vdd} 51.2n 0
 va2 a2_source 0 pwl 0 0 1n 0 1.2n {vdd} 11n {vdd} 11.2n 0 31n 0 31.2n {vdd} 51n {vdd} 51.2n 0

@@ -6,6 +6,7 @@ vvvdd vvdd 0 {vdd}
 * BL at the precharge level, BLB stepped 1 mV a period from 60 mV above it to 60 mV below
 * each input is a bitline's 15 fF behind 500 ohm, about what the precharge devices give
 vbl bl_src 0 {vdd}
+* the vblb staircase is typed out by benches/make_offset_staircase.py
 vblb blb_src 0 pwl(0 {vdd + 0.060} 3.0n {vdd + 0.060} 3.2n {vdd + 0.059}
 + 6.0n {vdd + 0.059} 6.2n {vdd + 0.058} 9.0n {vdd + 0.058} 9.2n {vdd + 0.057}
 + 12.0n {vdd + 0.057} 12.2n {vdd + 0.056} 15.0n {vdd + 0.056} 15.2n {vdd + 0.055}
