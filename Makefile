@@ -10,7 +10,6 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 READPATH_CELLS := sense_amp precharge write_driver replica_row replica_trim_gate replica_inverter replica_precharge sae_driver
 OWN_SYMBOLS := clock_buffer input_latch access_control output_latch rpre_gate
-GENERATED := spice/array.spice spice/row_decoder.spice benches/rw_stimulus.inc benches/wake_stimulus.inc benches/active_stimulus.inc
 
 .PHONY: all netlists generated check-generated sim test pytest signoff plots clean
 
@@ -37,10 +36,6 @@ generated:
 	$(PYTHON) benches/make_sequences.py
 
 check-generated:
-	$(PYTHON) benches/make_offset_staircase.py
-	$(PYTHON) benches/make_decoder_stimulus.py
-	$(PYTHON) cells/make_readpath.py
-	$(PYTHON) cells/symbol.py $(OWN_SYMBOLS:%=cells/%.sch)
 	@mkdir -p build/generated
 	$(PYTHON) spice/make_array.py > build/generated/array.spice
 	$(PYTHON) benches/make_sequences.py --out build/generated
@@ -50,13 +45,14 @@ check-generated:
 	cmp benches/offset.sp build/generated/offset.sp
 	cmp benches/decoder.sp build/generated/decoder.sp
 	$(PYTHON) cells/symbol.py --out build/generated $(OWN_SYMBOLS:%=cells/%.sch)
-	for cell in $(READPATH_CELLS) $(OWN_SYMBOLS); do cmp cells/$$cell.sym build/generated/$$cell.sym; done
-	for cell in $(READPATH_CELLS); do cmp cells/$$cell.sch build/generated/$$cell.sch; done
+	for cell in $(READPATH_CELLS) $(OWN_SYMBOLS); do cmp cells/$$cell.sym build/generated/$$cell.sym || exit 1; done
+	for cell in $(READPATH_CELLS); do cmp cells/$$cell.sch build/generated/$$cell.sch || exit 1; done
 	$(PYTHON) spice/make_row_decoder.py > build/generated/row_decoder.spice
 	cmp spice/array.spice build/generated/array.spice
 	cmp spice/row_decoder.spice build/generated/row_decoder.spice
-	for name in rw wake active; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc; \
-	  cmp benches/$${name}_accesses.csv build/generated/$${name}_accesses.csv; done
+	for name in rw wake active; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc && \
+	  cmp benches/$${name}_accesses.csv build/generated/$${name}_accesses.csv && \
+	  cmp benches/$${name}_edges.txt build/generated/$${name}_edges.txt || exit 1; done
 
 sim: all
 	signoff sim signoff/sram.toml rw --corner tt
