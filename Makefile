@@ -6,18 +6,29 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 READPATH_CELLS := sense_amp precharge write_driver replica_row replica_trim_gate replica_inverter replica_precharge sae_driver
 OWN_SYMBOLS := clock_buffer input_latch access_control output_latch rpre_gate
 
-.PHONY: all netlists generated check-generated sim test pytest signoff plots clean
+.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots clean
 
-all: netlists rtl
+all: netlists rtl layouts
 
 include flow/rtl.mk
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS:%=build/layout/%.mag)
+
+# each script draws one block and saves it in the current folder; subcells come from build/layout too
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # xschem needs its own folder under HOME, which an empty HOME lacks
 build/xschem/%.spice: cells/%.sch cells/%.sym
