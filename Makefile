@@ -24,6 +24,9 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS:%=build/layout/%.mag)
 
+# subcell order of the drawn blocks
+-include $(wildcard layout/*.mk)
+
 # each script draws one block and saves it in the current folder; subcells come from build/layout too
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
