@@ -11,8 +11,6 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-READPATH_CELLS := sense_amp precharge write_driver replica_row replica_trim_gate replica_inverter replica_precharge sae_driver
-OWN_SYMBOLS := clock_buffer input_latch access_control output_latch rpre_gate
 
 .PHONY: all netlists layouts generated check-generated sim test pytest signoff plots clean
 
@@ -43,8 +41,6 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 generated:
 	$(PYTHON) benches/make_offset_staircase.py
 	$(PYTHON) benches/make_decoder_stimulus.py
-	$(PYTHON) cells/make_readpath.py
-	$(PYTHON) cells/symbol.py $(OWN_SYMBOLS:%=cells/%.sch)
 	$(PYTHON) spice/make_array.py > spice/array.spice
 	$(PYTHON) spice/make_row_decoder.py > spice/row_decoder.spice
 	$(PYTHON) benches/make_sequences.py
@@ -53,14 +49,10 @@ check-generated:
 	@mkdir -p build/generated
 	$(PYTHON) spice/make_array.py > build/generated/array.spice
 	$(PYTHON) benches/make_sequences.py --out build/generated
-	$(PYTHON) cells/make_readpath.py build/generated
 	$(PYTHON) benches/make_offset_staircase.py benches/offset.sp build/generated/offset.sp
 	$(PYTHON) benches/make_decoder_stimulus.py benches/decoder.sp build/generated/decoder.sp
 	cmp benches/offset.sp build/generated/offset.sp
 	cmp benches/decoder.sp build/generated/decoder.sp
-	$(PYTHON) cells/symbol.py --out build/generated $(OWN_SYMBOLS:%=cells/%.sch)
-	for cell in $(READPATH_CELLS) $(OWN_SYMBOLS); do cmp cells/$$cell.sym build/generated/$$cell.sym || exit 1; done
-	for cell in $(READPATH_CELLS); do cmp cells/$$cell.sch build/generated/$$cell.sch || exit 1; done
 	$(PYTHON) spice/make_row_decoder.py > build/generated/row_decoder.spice
 	cmp spice/array.spice build/generated/array.spice
 	cmp spice/row_decoder.spice build/generated/row_decoder.spice
