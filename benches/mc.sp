@@ -15,11 +15,11 @@ xbuf_pre pre_in 0 0 vvdd vvdd pre_n sky130_fd_sc_hd__buf_2
 xbuf_rpre pre_in 0 0 vdd vdd rpre_n sky130_fd_sc_hd__buf_2
 
 * wordline, chain and reference replica wordlines from drivers of one kind and load
-* each carries the other 15 columns' access gates and 48 um of wire, 30 fF
+* each carries the access gates of 14 or 15 other columns and 48 um of wire, about 30 fF
 xbuf_wl wl_in 0 0 vvdd vvdd wl0 sky130_fd_sc_hd__buf_4
 xbuf_rwl wl_in 0 0 vvdd vvdd rwl sky130_fd_sc_hd__buf_4
 xbuf_rwl_single wl_in 0 0 vvdd vvdd rwl_single sky130_fd_sc_hd__buf_4
-cwl0 wl0 0 30f
+cwl0 wl0 0 28f
 crwl rwl 0 30f
 crwl_single rwl_single 0 30f
 
@@ -27,48 +27,87 @@ crwl_single rwl_single 0 30f
 xchain rwl rpre_n 0 0 sae vdd vvdd 0 replica_chain
 xsingle rwl_single rpre_n sae_single vdd vvdd 0 replica_single
 
-* column: 16 bitcells, row 0 addressed, 6.4 fF of array wire each side
-xcell0 bl blb wl0 vdd 0 bitcell
-xcell1 bl blb 0 vdd 0 bitcell
-xcell2 bl blb 0 vdd 0 bitcell
-xcell3 bl blb 0 vdd 0 bitcell
-xcell4 bl blb 0 vdd 0 bitcell
-xcell5 bl blb 0 vdd 0 bitcell
-xcell6 bl blb 0 vdd 0 bitcell
-xcell7 bl blb 0 vdd 0 bitcell
-xcell8 bl blb 0 vdd 0 bitcell
-xcell9 bl blb 0 vdd 0 bitcell
-xcell10 bl blb 0 vdd 0 bitcell
-xcell11 bl blb 0 vdd 0 bitcell
-xcell12 bl blb 0 vdd 0 bitcell
-xcell13 bl blb 0 vdd 0 bitcell
-xcell14 bl blb 0 vdd 0 bitcell
-xcell15 bl blb 0 vdd 0 bitcell
-cbl bl 0 6.4f
-cblb blb 0 6.4f
-xcolumn bl blb pre_n 0 0 sae16 so sob vvdd 0 io_column
-cso so 0 5f
-csob sob 0 5f
+* two columns on the addressed wordline, 6.4 fF of array wire each side
+* column a: row 0 stores 1, so BLB falls; the other rows store 0 and leak into BL
+xcell_a0 bl_a blb_a wl0 vdd 0 bitcell
+xcell_a1 bl_a blb_a 0 vdd 0 bitcell
+xcell_a2 bl_a blb_a 0 vdd 0 bitcell
+xcell_a3 bl_a blb_a 0 vdd 0 bitcell
+xcell_a4 bl_a blb_a 0 vdd 0 bitcell
+xcell_a5 bl_a blb_a 0 vdd 0 bitcell
+xcell_a6 bl_a blb_a 0 vdd 0 bitcell
+xcell_a7 bl_a blb_a 0 vdd 0 bitcell
+xcell_a8 bl_a blb_a 0 vdd 0 bitcell
+xcell_a9 bl_a blb_a 0 vdd 0 bitcell
+xcell_a10 bl_a blb_a 0 vdd 0 bitcell
+xcell_a11 bl_a blb_a 0 vdd 0 bitcell
+xcell_a12 bl_a blb_a 0 vdd 0 bitcell
+xcell_a13 bl_a blb_a 0 vdd 0 bitcell
+xcell_a14 bl_a blb_a 0 vdd 0 bitcell
+xcell_a15 bl_a blb_a 0 vdd 0 bitcell
+cbl_a bl_a 0 6.4f
+cblb_a blb_a 0 6.4f
+xcolumn_a bl_a blb_a pre_n 0 0 sae16 so_a sob_a vvdd 0 io_column
+cso_a so_a 0 5f
+csob_a sob_a 0 5f
+.ic v(xcell_a0.q)={vdd} v(xcell_a0.qb)=0
+.ic v(xcell_a1.q)=0 v(xcell_a1.qb)={vdd}
+.ic v(xcell_a2.q)=0 v(xcell_a2.qb)={vdd}
+.ic v(xcell_a3.q)=0 v(xcell_a3.qb)={vdd}
+.ic v(xcell_a4.q)=0 v(xcell_a4.qb)={vdd}
+.ic v(xcell_a5.q)=0 v(xcell_a5.qb)={vdd}
+.ic v(xcell_a6.q)=0 v(xcell_a6.qb)={vdd}
+.ic v(xcell_a7.q)=0 v(xcell_a7.qb)={vdd}
+.ic v(xcell_a8.q)=0 v(xcell_a8.qb)={vdd}
+.ic v(xcell_a9.q)=0 v(xcell_a9.qb)={vdd}
+.ic v(xcell_a10.q)=0 v(xcell_a10.qb)={vdd}
+.ic v(xcell_a11.q)=0 v(xcell_a11.qb)={vdd}
+.ic v(xcell_a12.q)=0 v(xcell_a12.qb)={vdd}
+.ic v(xcell_a13.q)=0 v(xcell_a13.qb)={vdd}
+.ic v(xcell_a14.q)=0 v(xcell_a14.qb)={vdd}
+.ic v(xcell_a15.q)=0 v(xcell_a15.qb)={vdd}
 
-* row 0 stores 1, so BLB falls; the other rows store 0 and leak into BL
-.ic v(xcell0.q)={vdd} v(xcell0.qb)=0
-.ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
-.ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
-.ic v(xcell3.q)=0 v(xcell3.qb)={vdd}
-.ic v(xcell4.q)=0 v(xcell4.qb)={vdd}
-.ic v(xcell5.q)=0 v(xcell5.qb)={vdd}
-.ic v(xcell6.q)=0 v(xcell6.qb)={vdd}
-.ic v(xcell7.q)=0 v(xcell7.qb)={vdd}
-.ic v(xcell8.q)=0 v(xcell8.qb)={vdd}
-.ic v(xcell9.q)=0 v(xcell9.qb)={vdd}
-.ic v(xcell10.q)=0 v(xcell10.qb)={vdd}
-.ic v(xcell11.q)=0 v(xcell11.qb)={vdd}
-.ic v(xcell12.q)=0 v(xcell12.qb)={vdd}
-.ic v(xcell13.q)=0 v(xcell13.qb)={vdd}
-.ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
-.ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
+* column b: row 0 stores 0, so BL falls; the other rows store 1 and leak into BLB
+xcell_b0 bl_b blb_b wl0 vdd 0 bitcell
+xcell_b1 bl_b blb_b 0 vdd 0 bitcell
+xcell_b2 bl_b blb_b 0 vdd 0 bitcell
+xcell_b3 bl_b blb_b 0 vdd 0 bitcell
+xcell_b4 bl_b blb_b 0 vdd 0 bitcell
+xcell_b5 bl_b blb_b 0 vdd 0 bitcell
+xcell_b6 bl_b blb_b 0 vdd 0 bitcell
+xcell_b7 bl_b blb_b 0 vdd 0 bitcell
+xcell_b8 bl_b blb_b 0 vdd 0 bitcell
+xcell_b9 bl_b blb_b 0 vdd 0 bitcell
+xcell_b10 bl_b blb_b 0 vdd 0 bitcell
+xcell_b11 bl_b blb_b 0 vdd 0 bitcell
+xcell_b12 bl_b blb_b 0 vdd 0 bitcell
+xcell_b13 bl_b blb_b 0 vdd 0 bitcell
+xcell_b14 bl_b blb_b 0 vdd 0 bitcell
+xcell_b15 bl_b blb_b 0 vdd 0 bitcell
+cbl_b bl_b 0 6.4f
+cblb_b blb_b 0 6.4f
+xcolumn_b bl_b blb_b pre_n 0 0 sae15 so_b sob_b vvdd 0 io_column
+cso_b so_b 0 5f
+csob_b sob_b 0 5f
+.ic v(xcell_b0.q)=0 v(xcell_b0.qb)={vdd}
+.ic v(xcell_b1.q)={vdd} v(xcell_b1.qb)=0
+.ic v(xcell_b2.q)={vdd} v(xcell_b2.qb)=0
+.ic v(xcell_b3.q)={vdd} v(xcell_b3.qb)=0
+.ic v(xcell_b4.q)={vdd} v(xcell_b4.qb)=0
+.ic v(xcell_b5.q)={vdd} v(xcell_b5.qb)=0
+.ic v(xcell_b6.q)={vdd} v(xcell_b6.qb)=0
+.ic v(xcell_b7.q)={vdd} v(xcell_b7.qb)=0
+.ic v(xcell_b8.q)={vdd} v(xcell_b8.qb)=0
+.ic v(xcell_b9.q)={vdd} v(xcell_b9.qb)=0
+.ic v(xcell_b10.q)={vdd} v(xcell_b10.qb)=0
+.ic v(xcell_b11.q)={vdd} v(xcell_b11.qb)=0
+.ic v(xcell_b12.q)={vdd} v(xcell_b12.qb)=0
+.ic v(xcell_b13.q)={vdd} v(xcell_b13.qb)=0
+.ic v(xcell_b14.q)={vdd} v(xcell_b14.qb)=0
+.ic v(xcell_b15.q)={vdd} v(xcell_b15.qb)=0
 
-* chain sae wire across 16 columns, 3 um and 0.6 fF a column, a sense amplifier at each
+* chain sae wire across 16 columns, 3 um and 0.6 fF a column, a sense amplifier at each; columns a and b are
+* the last two
 rsae1 sae sae1 1
 csae1 sae1 0 0.6f
 xsa1 vvdd bl_low sae1 so1 sob1 vvdd 0 sense_amp
@@ -141,9 +180,6 @@ cso14 so14 0 5f
 csob14 sob14 0 5f
 rsae15 sae14 sae15 1
 csae15 sae15 0 0.6f
-xsa15 vvdd bl_low sae15 so15 sob15 vvdd 0 sense_amp
-cso15 so15 0 5f
-csob15 sob15 0 5f
 rsae16 sae15 sae16 1
 csae16 sae16 0 0.6f
 csae_end sae16 0 10f
@@ -232,7 +268,8 @@ csob_single16 sob_single16 0 5f
 csae_single_end sae_single16 0 10f
 
 .tran 5p 9n
-.save v(vdd) v(rwl) v(rwl_single) v(sae16) v(sae_single16) v(bl) v(blb) v(so) v(sob)
+.save v(vdd) v(rwl) v(rwl_single) v(sae16) v(sae_single16) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(so_a) v(sob_a)
++ v(so_b) v(sob_b) v(xsingle.rbl)
 
 .control
 run
@@ -240,13 +277,44 @@ let half = v(vdd)[0] * 0.5
 meas tran sae trig v(rwl) val=$&half rise=1 targ v(sae16) val=$&half rise=1
 meas tran sae_single trig v(rwl_single) val=$&half rise=1 targ v(sae_single16) val=$&half rise=1
 meas tran fire when v(sae16)=$&half rise=1
-meas tran bl_fire find v(bl) at=$&fire
-meas tran blb_fire find v(blb) at=$&fire
-meas tran so_end find v(so) at=7.5n
+meas tran bl_a_fire find v(bl_a) at=$&fire
+meas tran blb_a_fire find v(blb_a) at=$&fire
+meas tran bl_b_fire find v(bl_b) at=$&fire
+meas tran blb_b_fire find v(blb_b) at=$&fire
+meas tran so_a_end find v(so_a) at=7.5n
+meas tran sob_a_end find v(sob_a) at=7.5n
+meas tran so_b_end find v(so_b) at=7.5n
+meas tran sob_b_end find v(sob_b) at=7.5n
+meas tran reference_min_v min v(xsingle.rbl) from=2n to=8n
 let sae_ns = sae * 1e9
 let sae_single_ns = sae_single * 1e9
-let bl_diff_mv = abs(bl_fire - blb_fire) * 1000
-let read_one_v = so_end
-print sae_ns sae_single_ns bl_diff_mv read_one_v
+
+* signed split in the direction each stored value must give; a wrong-way split is negative
+let split_one_mv = (bl_a_fire - blb_a_fire) * 1000
+let split_zero_mv = (blb_b_fire - bl_b_fire) * 1000
+let bl_diff_mv = split_one_mv
+if split_zero_mv < bl_diff_mv
+  let bl_diff_mv = split_zero_mv
+end
+let low_at_sae_v = blb_a_fire
+if bl_b_fire > low_at_sae_v
+  let low_at_sae_v = bl_b_fire
+end
+
+* column a must read 1 and column b 0
+let read_errors = 0
+if so_a_end < half
+  let read_errors = read_errors + 1
+end
+if sob_a_end > half
+  let read_errors = read_errors + 1
+end
+if sob_b_end < half
+  let read_errors = read_errors + 1
+end
+if so_b_end > half
+  let read_errors = read_errors + 1
+end
+print sae_ns sae_single_ns bl_diff_mv split_one_mv split_zero_mv low_at_sae_v read_errors reference_min_v
 .endc
 .end

@@ -20,7 +20,7 @@ csae sae 0 90f
 
 .tran 1n 400n
 .save v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(rwl) v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5)
-+ v(xchain.twl1_1) v(xchain.twl2_1) v(xchain.twl3_1) v(xchain.twl4_1) v(xchain.twl4_3) v(sae) i(vdd)
++ v(xchain.xcolumn.twl1_1) v(xchain.xcolumn.twl2_1) v(xchain.xcolumn.twl3_1) v(xchain.xcolumn.twl4_1) v(xchain.xcolumn.twl4_3) v(sae) i(vdd)
 
 .control
 run
@@ -33,11 +33,11 @@ let wl_high = wl_high > vecmax(v(xchain.wl2)) ? wl_high : vecmax(v(xchain.wl2))
 let wl_high = wl_high > vecmax(v(xchain.wl3)) ? wl_high : vecmax(v(xchain.wl3))
 let wl_high = wl_high > vecmax(v(xchain.wl4)) ? wl_high : vecmax(v(xchain.wl4))
 let wl_high = wl_high > vecmax(v(xchain.wl5)) ? wl_high : vecmax(v(xchain.wl5))
-let wl_high = wl_high > vecmax(v(xchain.twl1_1)) ? wl_high : vecmax(v(xchain.twl1_1))
-let wl_high = wl_high > vecmax(v(xchain.twl2_1)) ? wl_high : vecmax(v(xchain.twl2_1))
-let wl_high = wl_high > vecmax(v(xchain.twl3_1)) ? wl_high : vecmax(v(xchain.twl3_1))
-let wl_high = wl_high > vecmax(v(xchain.twl4_1)) ? wl_high : vecmax(v(xchain.twl4_1))
-let wl_high = wl_high > vecmax(v(xchain.twl4_3)) ? wl_high : vecmax(v(xchain.twl4_3))
+let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl1_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl1_1))
+let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl2_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl2_1))
+let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl3_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl3_1))
+let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl4_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl4_1))
+let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl4_3)) ? wl_high : vecmax(v(xchain.xcolumn.twl4_3))
 meas tran idd_avg avg i(vdd) from=100n to=400n
 let rbl_sleep_min_v = rbl_low
 let rwl_sleep_max_v = wl_high

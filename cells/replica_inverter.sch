@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RBL}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=WL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {strong pull-up puts the trip point high, so the slow cold pmos hands off early} -100 -70 0 0 0.2 0.2 {}
+T {pmos 3.6 times the nmos puts the dc trip at 0.73 V at ss_cold, near mid-rail} -100 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=WL}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=RBL}

@@ -1,46 +1,21 @@
-* replica_single: reference replica bitline of the mismatch bench, one replica cell on 16 rows
+* replica_single: reference replica bitline of the mismatch bench, one replica cell on 16 rows, with the
+* periphery dummy of one real bitline and the wire estimates of its level
 * floorplan: one replica column at the array pitch, 2.0 um a row along the bitline, 0.2 fF/um
+.include replica_reference.spice
 
 .subckt replica_single RWL RPRE_N SAE VDD VVDD VSS
+xreference RWL RPRE_N SAE rbl trip VDD VVDD VSS replica_reference
 
-* active row, its second access device on a grounded line
-xrow0 rbl VSS RWL VDD VSS replica_row
+* two one-sided periphery dummies against one on each chain stage, far sides and supply on VDD
+xdummy_pre_a rbl VDD VDD VDD precharge
+xdummy_write_a rbl VDD VSS VSS VDD VSS write_driver
+xdummy_sense_a rbl VDD VSS dummy_so_a dummy_sob_a VDD VSS sense_amp
+xdummy_pre_b rbl VDD VDD VDD precharge
+xdummy_write_b rbl VDD VSS VSS VDD VSS write_driver
+xdummy_sense_b rbl VDD VSS dummy_so_b dummy_sob_b VDD VSS sense_amp
 
-* dummy rows
-xrow1 rbl VSS VSS VDD VSS replica_row
-xrow2 rbl VSS VSS VDD VSS replica_row
-xrow3 rbl VSS VSS VDD VSS replica_row
-xrow4 rbl VSS VSS VDD VSS replica_row
-xrow5 rbl VSS VSS VDD VSS replica_row
-xrow6 rbl VSS VSS VDD VSS replica_row
-xrow7 rbl VSS VSS VDD VSS replica_row
-xrow8 rbl VSS VSS VDD VSS replica_row
-xrow9 rbl VSS VSS VDD VSS replica_row
-xrow10 rbl VSS VSS VDD VSS replica_row
-xrow11 rbl VSS VSS VDD VSS replica_row
-xrow12 rbl VSS VSS VDD VSS replica_row
-xrow13 rbl VSS VSS VDD VSS replica_row
-xrow14 rbl VSS VSS VDD VSS replica_row
-xrow15 rbl VSS VSS VDD VSS replica_row
-
-* precharge and trip inverter as in every stage of the chain
-xprecharge rbl RPRE_N VDD replica_precharge
-xinverter rbl trip VDD VSS replica_inverter
-
-* periphery dummy, both sides of one column on the line, twice what a chain stage carries
-xdummy_pre rbl rbl VDD VDD precharge
-xdummy_write rbl rbl VSS VSS VDD VSS write_driver
-xdummy_sense rbl rbl VSS dummy_so dummy_sob VDD VSS sense_amp
-
-* two capacitor units against one on each chain stage
-xcap_a rbl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
-xcap_b rbl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5
-
-* array and periphery bitline wire, 42 um, and the strap to the inverter
+* a real bitline's 42 um, and the strap to the trip inverter
 cwire rbl VSS 8.4f
 cstrap rbl VSS 0.4f
 ctrip trip VSS 1.2f
-
-* sense enable
-xsae trip SAE VVDD VSS sae_driver
 .ends replica_single
