@@ -106,9 +106,13 @@ class Sequence:
         Path(path).write_text("\n".join(lines) + "\n")
 
 
-# twelve words a pass keep one corner's run under 15 CPU minutes; they still reach every predecode line,
-# and consecutive rows alternate in parity, so every read after the first of a pass toggles all bits
-RW_ROWS = (0, 1, 2, 3, 4, 5, 10, 11, 12, 13, 14, 15)
+# every row in both passes; consecutive rows alternate in parity, so every read after the first of a pass
+# toggles all bits
+RW_ROWS = tuple(range(16))
+# a 15 ns cycle keeps one corner of all 64 accesses near the CPU time of the 20 ns cycle with 48
+RW_PERIOD_NS = 15.0
+# one row on each line of both predecoders, A[1:0] and A[3:2]
+WAKE_ROWS = (0, 5, 10, 15)
 
 
 def rw(period):
@@ -138,16 +142,16 @@ def wake(sleep_cycles):
     sequence = Sequence()
     sequence.wake()
     words = [0xAAAA, 0x5555, 0x0F0F, 0xF0F0]
-    for row, word in enumerate(words):
+    for row, word in zip(WAKE_ROWS, words):
         sequence.access(WAKE_PERIOD_NS, row, True, word)
-    sequence.read(WAKE_PERIOD_NS, 1, words[1])
+    sequence.read(WAKE_PERIOD_NS, WAKE_ROWS[1], words[1])
     last = sequence.idle(WAKE_PERIOD_NS)
     sequence.set(last + HOLD_NS, en=0)
     for _ in range(sleep_cycles):
         sequence.idle(WAKE_PERIOD_NS)
     sequence.accesses.clear()
     sequence.wake()
-    for row, word in enumerate(words):
+    for row, word in zip(WAKE_ROWS, words):
         sequence.read(WAKE_PERIOD_NS, row, word)
     sequence.finish(WAKE_PERIOD_NS)
     return sequence
@@ -157,7 +161,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=Path(__file__).parent, type=Path)
     args = parser.parse_args()
-    made = {"rw": rw(20.0), "active": active(50.0, 6), "wake": wake(24)}
+    made = {"rw": rw(RW_PERIOD_NS), "active": active(50.0, 6), "wake": wake(24)}
     for name, sequence in made.items():
         sequence.write_stimulus(args.out / f"{name}_stimulus.inc", name)
         sequence.write_accesses(args.out / f"{name}_accesses.csv")
