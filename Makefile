@@ -12,7 +12,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots clean
+.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots mc-300 share crossings clean
 
 all: netlists rtl layouts
 
@@ -44,6 +44,7 @@ generated:
 	$(PYTHON) spice/make_array.py > spice/array.spice
 	$(PYTHON) spice/make_row_decoder.py > spice/row_decoder.spice
 	$(PYTHON) benches/make_sequences.py
+	$(PYTHON) benches/make_replica_share.py
 
 check-generated:
 	@mkdir -p build/generated
@@ -56,6 +57,8 @@ check-generated:
 	$(PYTHON) spice/make_row_decoder.py > build/generated/row_decoder.spice
 	cmp spice/array.spice build/generated/array.spice
 	cmp spice/row_decoder.spice build/generated/row_decoder.spice
+	$(PYTHON) benches/make_replica_share.py build/generated/replica_share.sp
+	cmp benches/replica_share.sp build/generated/replica_share.sp
 	for name in rw wake active; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc && \
 	  cmp benches/$${name}_accesses.csv build/generated/$${name}_accesses.csv && \
 	  cmp benches/$${name}_edges.txt build/generated/$${name}_edges.txt || exit 1; done
@@ -79,6 +82,22 @@ plots: all
 	PYTHONPATH=. $(PYTHON) doc/plots.py --butterfly build/plots/spec/snm/tt/butterfly.txt --waves build/plots/spec/rw/tt/rw_waves.txt
 
 test: check-generated pytest signoff
+
+# runs outside CI, recorded in doc/notes/studies.md
+STUDIES := build/studies
+
+mc-300: all
+	signoff sim signoff/sram.toml mc --corner ss_cold --samples 300 --out $(STUDIES)/mc-300
+
+share: all
+	signoff sim benches/studies.toml replica_share --corner ss_cold --out $(STUDIES)/share
+
+crossings: all
+	signoff sim benches/studies.toml snm write_check --corner sf_hot,sf_hot_high --out $(STUDIES)/crossings-sf
+	signoff sim benches/studies.toml write_check replica_chain --corner fs_cold --out $(STUDIES)/crossings-fs
+	signoff sim benches/studies.toml replica_chain mc --samples 0 --corner ff_hot_low --out $(STUDIES)/crossings-ff
+	signoff sim benches/studies.toml snm write_check replica_chain mc --samples 0 --corner ss_cold_low_rc,ff_hot_high_rc \
+	  --out $(STUDIES)/crossings-passives
 
 clean:
 	rm -rf build spec
