@@ -1,5 +1,5 @@
 * replica_chain: the replica column with each stage's periphery dummy and the wire estimates of its level
-* floorplan: one replica column at the array pitch, 2.0 um a row along the bitline and 3.0 um along the wordline, 0.2 fF/um
+* floorplan: the periphery dummies sit below the drawn column, 0.2 fF/um
 .include replica_column.spice
 
 .subckt replica_chain RWL RPRE_N TRIM0 TRIM1 SAE VDD VVDD VSS
@@ -20,17 +20,9 @@ xdummy_pre4 rbl4 VDD VDD VDD precharge
 xdummy_write4 rbl4 VDD VSS VSS VDD VSS write_driver
 xdummy_sense4 rbl4 VDD VSS dummy_so4 dummy_sob4 VDD VSS sense_amp
 
-* half a real bitline's 42 um on each stage bitline, the strap to its inverter, and the stage wordlines
-cwire1 rbl1 VSS 4.2f
-cwire2 rbl2 VSS 4.2f
-cwire3 rbl3 VSS 4.2f
-cwire4 rbl4 VSS 4.2f
-cstrap1 rbl1 VSS 0.4f
-cstrap2 rbl2 VSS 0.4f
-cstrap3 rbl3 VSS 0.4f
-cstrap4 rbl4 VSS 0.4f
-cwl2 wl2 VSS 1.2f
-cwl3 wl3 VSS 1.2f
-cwl4 wl4 VSS 1.2f
-cwl5 wl5 VSS 1.2f
+* the runs from each stage bitline to its dummy, 5 um; the column's own wires come from its layout
+cwire1 rbl1 VSS 1f
+cwire2 rbl2 VSS 1f
+cwire3 rbl3 VSS 1f
+cwire4 rbl4 VSS 1f
 .ends replica_chain

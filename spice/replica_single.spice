@@ -1,6 +1,6 @@
 * replica_single: reference replica bitline of the mismatch bench, one replica cell on 16 rows, with the
 * periphery dummy of one real bitline and the wire estimates of its level
-* floorplan: one replica column at the array pitch, 2.0 um a row along the bitline, 0.2 fF/um
+* floorplan: the periphery dummies sit below the drawn reference, 0.2 fF/um
 .include replica_reference.spice
 
 .subckt replica_single RWL RPRE_N SAE VDD VVDD VSS
@@ -14,8 +14,6 @@ xdummy_pre_b rbl VDD VDD VDD precharge
 xdummy_write_b rbl VDD VSS VSS VDD VSS write_driver
 xdummy_sense_b rbl VDD VSS dummy_so_b dummy_sob_b VDD VSS sense_amp
 
-* a real bitline's 42 um, and the strap to the trip inverter
-cwire rbl VSS 8.4f
-cstrap rbl VSS 0.4f
-ctrip trip VSS 1.2f
+* the run from the bitline to its two dummies, 10 um; the reference's own wires come from its layout
+cwire rbl VSS 2f
 .ends replica_single
