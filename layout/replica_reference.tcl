@@ -1,0 +1,151 @@
+# reference single replica bitline: sixteen mirrored replica rows on one bitline, the second bitline and the
+# wordlines of rows 1 to 15 on VSS, the stage cells of the column beside row 0 and the SAE driver above row 15
+file delete -force replica_reference.mag
+cellname create replica_reference
+load replica_reference
+snap internal
+
+set pitch 2.38
+set rwl_x 3.35
+set trip_x 3.75
+set inverter_x 9.06
+set precharge_x 11.68
+set rpre_x 13.08
+set vss_x 14.2
+set vdd_x 14.6
+set right 14.85
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc gy {row local} {
+    global pitch
+    if {$row % 2} { return [expr {($row + 1) * $pitch - $local}] }
+    return [expr {$row * $pitch + $local}]
+}
+
+proc place {cell name x row} {
+    global pitch
+    box values 0 0 0 0
+    if {$row % 2} {
+        box position ${x}um [expr {($row + 1) * $pitch}]um
+        getcell $cell v child 0 0
+    } else {
+        box position ${x}um [expr {$row * $pitch}]um
+        getcell $cell child 0 0
+    }
+    identify $name
+    select clear
+}
+
+proc hwire {x0 x1 y} { rect metal1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}] }
+proc vwire {x y0 y1} { rect metal2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1 }
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# rows, rails, wells and supply straps
+for {set row 0} {$row < 16} {incr row} {
+    place replica_row row$row 0 $row
+}
+for {set edge 0} {$edge <= 16} {incr edge} {
+    set y [expr {$edge * $pitch}]
+    rect metal1 0 [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+    rect metal2 0.15 [expr {$y - 0.3}] 0.41 [expr {$y + 0.3}]
+    rect metal2 2.59 [expr {$y - 0.3}] 2.85 [expr {$y + 0.3}]
+    if {$edge % 2} {
+        rect nwell 0 [expr {$y - 0.965}] $right [expr {$y + 0.965}]
+        rect via1 [expr {$vdd_x - 0.13}] [expr {$y - 0.13}] [expr {$vdd_x + 0.13}] [expr {$y + 0.13}]
+    } else {
+        rect via1 [expr {$vss_x - 0.13}] [expr {$y - 0.13}] [expr {$vss_x + 0.13}] [expr {$y + 0.13}]
+        rect via1 2.59 [expr {$y - 0.13}] 2.85 [expr {$y + 0.13}]
+    }
+}
+vwire $vss_x -0.2 [expr {16 * $pitch + 0.2}]
+vwire $vdd_x [expr {$pitch - 0.2}] [expr {15 * $pitch + 0.2}]
+
+# dummy wordlines to the VSS rail on the channel side
+for {set row 1} {$row < 16} {incr row} {
+    set y [gy $row 1.35]
+    set rail [expr {$row % 2 ? ($row + 1) * $pitch : $row * $pitch}]
+    hwire 3.0 3.28 $y
+    rect metal1 3.05 [expr {min($y, $rail) - 0.115}] 3.28 [expr {max($y, $rail) + 0.115}]
+}
+
+# bitline on metal3 to the inverter and the precharge
+set y [gy 0 1.2]
+set ytop [gy 0 1.935]
+rect metal3 0.08 [expr {$y - 0.21}] [expr {$precharge_x + 0.87}] [expr {$y + 0.21}]
+rect metal3 [expr {$precharge_x + 0.51}] [expr {$y - 0.21}] [expr {$precharge_x + 0.93}] [expr {$ytop + 0.21}]
+via2 0.28 $y
+set x [expr {$inverter_x + 1.16}]
+via2 $x $y
+via1 $x $y
+set x [expr {$precharge_x + 0.72}]
+via2 $x $ytop
+via1 $x $ytop
+box values 0.2um [expr {$y - 0.2}]um 0.8um [expr {$y + 0.2}]um
+label RBL c metal3
+
+# trip inverter and precharge beside row 0
+place replica_inverter inverter $inverter_x 0
+place replica_precharge precharge $precharge_x 0
+set y [gy 0 1.2]
+via1 $rpre_x $y
+vwire $rpre_x [expr {$y - 0.2}] [expr {$y + 0.2}]
+box values [expr {$rpre_x - 0.13}]um [expr {$y - 0.1}]um [expr {$rpre_x + 0.13}]um [expr {$y + 0.1}]um
+label RPRE_N c metal2
+
+# active row on RWL
+set y [gy 0 1.35]
+hwire 3.0 [expr {$rwl_x + 0.16}] $y
+via1 $rwl_x $y
+vwire $rwl_x [expr {$y - 0.2}] [expr {$y + 0.2}]
+box values [expr {$rwl_x - 0.13}]um [expr {$y - 0.1}]um [expr {$rwl_x + 0.13}]um [expr {$y + 0.1}]um
+label RWL c metal2
+
+# trip node up to the SAE driver above the rows
+set sae_y [expr {16 * $pitch + 0.5}]
+set sae_x [expr {$trip_x - 0.28}]
+box values 0 0 0 0
+box position ${sae_x}um ${sae_y}um
+getcell sae_driver child 0 0
+identify sae
+select clear
+rect metal1 $sae_x [expr {16 * $pitch}] [expr {$sae_x + 4.08}] $sae_y
+set y [gy 0 1.895]
+hwire [expr {$trip_x - 0.16}] [expr {$inverter_x + 0.6}] $y
+via1 $trip_x $y
+set top [expr {$sae_y + 1.31}]
+vwire $trip_x [expr {$y - 0.2}] [expr {$top + 0.2}]
+rect via1 [expr {$trip_x - 0.13}] [expr {$top - 0.13}] [expr {$trip_x + 0.13}] [expr {$top + 0.13}]
+box values [expr {$trip_x - 0.13}]um 3.0um [expr {$trip_x + 0.13}]um 3.4um
+label TRIP c metal2
+
+# supply and output ports
+box values [expr {$vss_x - 0.13}]um 1.0um [expr {$vss_x + 0.13}]um 1.4um
+label VSS c metal2
+box values [expr {$vdd_x - 0.13}]um [expr {$pitch + 0.3}]um [expr {$vdd_x + 0.13}]um [expr {$pitch + 0.7}]um
+label VDD c metal2
+box values [expr {$sae_x + 1.2}]um [expr {$sae_y + 3.3}]um [expr {$sae_x + 1.8}]um [expr {$sae_y + 3.58}]um
+label VVDD c metal1
+box values [expr {$sae_x + 1.8}]um [expr {$sae_y + 1.195}]um [expr {$sae_x + 2.5}]um [expr {$sae_y + 1.425}]um
+label SAE c metal1
+
+set index 1
+foreach name {RWL RPRE_N SAE RBL TRIP VDD VVDD VSS} {
+    port $name index $index
+    incr index
+}
+
+select top cell
+save replica_reference
+quit -noprompt
