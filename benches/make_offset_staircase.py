@@ -1,10 +1,10 @@
-"""Type out the BLB staircase of benches/offset.sp: 1 mV steps of 3 ns from 60 mV above BL to 60 mV below."""
+"""Type out the BLB staircase of benches/offset.sp: 1 mV steps of 4 ns from 60 mV above BL to 60 mV below."""
 
 import re
 import sys
 from pathlib import Path
 
-STEPS, STEP_NS, EDGE_NS, START_MV = 120, 3.0, 0.2, 60
+STEPS, STEP_NS, EDGE_NS, START_MV = 120, 4.0, 0.2, 60
 
 
 def level(millivolts):
