@@ -27,7 +27,7 @@ crwl_single rwl_single 0 30f
 xchain rwl rpre_n 0 0 sae vdd vvdd 0 replica_chain
 xsingle rwl_single rpre_n sae_single vdd vvdd 0 replica_single
 
-* two columns on the addressed wordline, 6.4 fF of array wire each side
+* two columns on the addressed wordline, 7.6 fF of array wire each side (16 rows at the drawn 2.38 um pitch)
 * column a: row 0 stores 1, so BLB falls; the other rows store 0 and leak into BL
 xcell_a0 bl_a blb_a wl0 vdd 0 bitcell
 xcell_a1 bl_a blb_a 0 vdd 0 bitcell
@@ -45,8 +45,8 @@ xcell_a12 bl_a blb_a 0 vdd 0 bitcell
 xcell_a13 bl_a blb_a 0 vdd 0 bitcell
 xcell_a14 bl_a blb_a 0 vdd 0 bitcell
 xcell_a15 bl_a blb_a 0 vdd 0 bitcell
-cbl_a bl_a 0 6.4f
-cblb_a blb_a 0 6.4f
+cbl_a bl_a 0 7.6f
+cblb_a blb_a 0 7.6f
 xcolumn_a bl_a blb_a pre_n 0 0 sae16 so_a sob_a vvdd 0 io_column
 cso_a so_a 0 5f
 csob_a sob_a 0 5f
@@ -84,8 +84,8 @@ xcell_b12 bl_b blb_b 0 vdd 0 bitcell
 xcell_b13 bl_b blb_b 0 vdd 0 bitcell
 xcell_b14 bl_b blb_b 0 vdd 0 bitcell
 xcell_b15 bl_b blb_b 0 vdd 0 bitcell
-cbl_b bl_b 0 6.4f
-cblb_b blb_b 0 6.4f
+cbl_b bl_b 0 7.6f
+cblb_b blb_b 0 7.6f
 xcolumn_b bl_b blb_b pre_n 0 0 sae15 so_b sob_b vvdd 0 io_column
 cso_b so_b 0 5f
 csob_b sob_b 0 5f

@@ -34,8 +34,8 @@ xcell_a12 bl_a blb_a 0 vdd 0 bitcell
 xcell_a13 bl_a blb_a 0 vdd 0 bitcell
 xcell_a14 bl_a blb_a 0 vdd 0 bitcell
 xcell_a15 bl_a blb_a 0 vdd 0 bitcell
-cbl_a bl_a 0 6.4f
-cblb_a blb_a 0 6.4f
+cbl_a bl_a 0 7.6f
+cblb_a blb_a 0 7.6f
 xcolumn_a bl_a blb_a pre_n we din_one 0 so_a sob_a vvdd 0 io_column
 .ic v(xcell_a0.q)=0 v(xcell_a0.qb)={vdd}
 .ic v(xcell_a1.q)=0 v(xcell_a1.qb)={vdd}
@@ -71,8 +71,8 @@ xcell_b12 bl_b blb_b 0 vdd 0 bitcell
 xcell_b13 bl_b blb_b 0 vdd 0 bitcell
 xcell_b14 bl_b blb_b 0 vdd 0 bitcell
 xcell_b15 bl_b blb_b 0 vdd 0 bitcell
-cbl_b bl_b 0 6.4f
-cblb_b blb_b 0 6.4f
+cbl_b bl_b 0 7.6f
+cblb_b blb_b 0 7.6f
 xcolumn_b bl_b blb_b pre_n we din_zero 0 so_b sob_b vvdd 0 io_column
 .ic v(xcell_b0.q)={vdd} v(xcell_b0.qb)=0
 .ic v(xcell_b1.q)={vdd} v(xcell_b1.qb)=0

@@ -3,7 +3,7 @@
 import sys
 
 ROWS = COLUMNS = 16
-PITCH_X_UM, PITCH_Y_UM = 3.0, 2.0
+PITCH_X_UM, PITCH_Y_UM = 3.0, 2.38  # the drawn replica row
 FF_PER_UM = 0.2
 
 

@@ -1,5 +1,5 @@
 * sram16x16 macro top
-* floorplan: array 48 x 32 um, decoder column on the left, column periphery below, control at the lower left
+* floorplan: array 48 x 38 um, decoder column on the left, column periphery below, control at the lower left
 .include array.spice
 .include io_column.spice
 .include replica_chain.spice
