@@ -1,23 +1,23 @@
-# replica column: four stages of four mirrored replica rows, a channel of vertical metal2 tracks for the stage
-# wordlines and trim inputs, the trim gates beside their rows, the stage cells further right so that no stage
-# cell is mirrored against a trim gate, and the SAE driver above row 15
+# replica column: four stages of four mirrored replica rows, the three trim rows of a stage first and its
+# stage row last; the trim gates, and beside each stage row its inverter and precharge, sit in one strip
+# next to the rows, so that each inverter is next to the rows that its wordline drives; the wordlines run
+# on one metal2 track over the strip and the trim bits come from the right on metal3
 file delete -force replica_column.mag
 cellname create replica_column
 load replica_column
 snap internal
 
 set pitch 2.38
-set track(0) 3.35
-set track(1) 3.75
-set track(2) 4.15
-set track(3) 4.55
-set strip 4.8
-set inverter_x 9.06
-set precharge_x 11.68
-set rpre_x 13.08
-set vss_x 14.2
-set vdd_x 14.6
-set right 14.85
+set strip 3.3
+set track [expr {$strip + 1.3}]
+set output_x [expr {$strip + 1.72}]
+set precharge_x [expr {$strip + 5.1}]
+set rpre_x [expr {$precharge_x + 1.45}]
+set trim1_x 10.4
+set trim0_x 11.15
+set vss_x 11.6
+set vdd_x 12.0
+set right 12.25
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -56,6 +56,10 @@ proc via2 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+proc label_at {name layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+}
 
 # rows, rails, wells and supply straps
 for {set row 0} {$row < 16} {incr row} {
@@ -74,112 +78,121 @@ for {set edge 0} {$edge <= 16} {incr edge} {
 vwire $vss_x -0.2 [expr {16 * $pitch + 0.2}]
 vwire $vdd_x [expr {$pitch - 0.2}] [expr {15 * $pitch + 0.2}]
 
-# stages; the stage wordline tracks alternate between the first two channel tracks
-set inverter_out [list]
+# stages
+set names {RWL WL2 WL3 WL4 WL5}
 for {set stage 0} {$stage < 4} {incr stage} {
     set first [expr {4 * $stage}]
-    set here $track([expr {$stage % 2}])
-    set next $track([expr {($stage + 1) % 2}])
+    set last [expr {$first + 3}]
 
-    # bitline wires of the stage, broken at the stage edges
+    # bitline joins inside the stage
     foreach x {0.28 2.72} {
-        for {set row [expr {$first + 1}]} {$row < $first + 4} {incr row} {
+        for {set row [expr {$first + 1}]} {$row <= $last} {incr row} {
             rect metal2 [expr {$x - 0.13}] [expr {$row * $pitch - 0.3}] [expr {$x + 0.13}] [expr {$row * $pitch + 0.3}]
         }
     }
 
-    # stage bitline on metal3 to the inverter and the precharge
-    set y [gy $first 1.2]
-    rect metal3 0.08 [expr {$y - 0.21}] [expr {$precharge_x + 0.87}] [expr {$y + 0.21}]
-    set ytop [gy $first 1.935]
+    # trim rows, the stage wordline dropping onto each gate pad
+    set low($stage) {}
+    for {set k 0} {$k < 3} {incr k} {
+        set row [expr {$first + $k}]
+        place replica_trim_gate trim[expr {$stage + 1}]_[expr {$k + 1}] $strip $row
+        hwire 3.0 $strip [gy $row 1.35]
+        set y [gy $row 0.93]
+        via1 $track $y
+        lappend low($stage) $y
+        set x [expr {$strip + 0.3}]
+        via1 $x $y
+        via2 $x $y
+        if {$k == 0} {
+            rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$trim0_x + 0.21}] [expr {$y + 0.21}]
+            lappend trim_rows(0) $y
+        } else {
+            rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$trim1_x + 0.21}] [expr {$y + 0.21}]
+            via2 $trim1_x $y
+            lappend trim_rows(1) $y
+        }
+    }
+
+    # stage row on the stage wordline
+    set y [gy $last 1.35]
+    hwire 3.0 [expr {$track + 0.16}] $y
+    via1 $track $y
+    set top($stage) $y
+
+    # stage bitline on metal3 across the stage row to the inverter and the precharge
+    set y [gy $last 0.45]
+    set ytop [gy $last 1.935]
+    rect metal3 0.08 [expr {$y - 0.21}] [expr {$precharge_x + 0.93}] [expr {$y + 0.21}]
     rect metal3 [expr {$precharge_x + 0.51}] [expr {min($y, $ytop) - 0.21}] [expr {$precharge_x + 0.93}] [expr {max($y, $ytop) + 0.21}]
     foreach x {0.28 2.72} { via2 $x $y }
-    set x [expr {$inverter_x + 1.16}]
+    set x [expr {$strip + 0.6}]
     via2 $x $y
     via1 $x $y
     set x [expr {$precharge_x + 0.72}]
     via2 $x $ytop
     via1 $x $ytop
-    box values 0.2um [expr {$y - 0.2}]um 0.8um [expr {$y + 0.2}]um
-    label RBL[expr {$stage + 1}] c metal3
+    label_at RBL[expr {$stage + 1}] metal3 0.5 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
 
-    # stage cells
-    place replica_inverter inverter[expr {$stage + 1}] $inverter_x $first
-    place replica_precharge precharge[expr {$stage + 1}] $precharge_x $first
-    via1 $rpre_x [gy $first 1.2]
+    # inverter and precharge beside the stage row
+    place replica_inverter inverter[expr {$stage + 1}] $strip $last
+    place replica_precharge precharge[expr {$stage + 1}] $precharge_x $last
+    set y [gy $last 1.2]
+    via1 $rpre_x $y
+    lappend rpre_rows $y
 
-    # row 0 on the stage wordline, the inverter onto the next one
-    set y [gy $first 1.35]
-    hwire 3.0 [expr {$here + 0.16}] $y
-    via1 $here $y
-    set low($stage) $y
-    set high($stage) $y
-    set y [gy $first 1.895]
-    hwire [expr {$next - 0.16}] [expr {$inverter_x + 0.6}] $y
-    via1 $next $y
-    set start([expr {$stage + 1}]) $y
-
-    # trim rows
-    for {set k 1} {$k < 4} {incr k} {
-        set row [expr {$first + $k}]
-        place replica_trim_gate trim[expr {$stage + 1}]_$k $strip $row
-        hwire 3.0 $strip [gy $row 1.35]
-        set y [gy $row 0.415]
-        hwire [expr {$here - 0.16}] $strip $y
-        via1 $here $y
-        set high($stage) $y
-        set trim [expr {$k == 1 ? 2 : 3}]
-        set y [gy $row 0.93]
-        hwire [expr {$track($trim) - 0.16}] $strip $y
-        via1 $track($trim) $y
-        lappend trim_rows($trim) $y
+    # inverter output up past the end of this stage's wordline and over onto the track
+    set y [gy $last 1.895]
+    via1 $output_x $y
+    set jog [gy $last 0.9]
+    if {$stage < 3} {
+        vwire $output_x [expr {$y - 0.16}] [expr {$jog + 0.13}]
+        rect metal2 [expr {$track - 0.13}] [expr {$jog - 0.13}] [expr {$output_x + 0.13}] [expr {$jog + 0.13}]
     }
+    set start([expr {$stage + 1}]) $jog
 }
 
-# wordline tracks
-set names {RWL WL2 WL3 WL4 WL5}
+# wordline track
 for {set stage 0} {$stage < 4} {incr stage} {
-    set x $track([expr {$stage % 2}])
-    set y0 [expr {$stage == 0 ? $low(0) : $start($stage)}]
-    vwire $x [expr {$y0 - 0.2}] [expr {$high($stage) + 0.2}]
-    box values [expr {$x - 0.13}]um [expr {$high($stage) - 0.1}]um [expr {$x + 0.13}]um [expr {$high($stage) + 0.1}]um
-    label [lindex $names $stage] c metal2
+    set x $track
+    set ys [concat $low($stage) $top($stage)]
+    if {$stage > 0} { lappend ys $start($stage) }
+    set ys [lsort -real $ys]
+    vwire $x [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.16}]
+    set y [lindex $ys 1]
+    label_at [lindex $names $stage] metal2 [expr {$x - 0.13}] [expr {$y + 0.2}] [expr {$x + 0.13}] [expr {$y + 0.4}]
 }
 
-# sense enable driver above the rows, on its own rail and well
+# sense enable driver above the rows, its input straight above the fourth inverter's output
 set sae_y [expr {16 * $pitch + 0.5}]
-set sae_x [expr {$track(0) - 0.28}]
+set wl5_x $output_x
+set sae_x [expr {$wl5_x - 0.28}]
+box values 0 0 0 0
 box position ${sae_x}um ${sae_y}um
 getcell sae_driver child 0 0
 identify sae
 select clear
 rect metal1 $sae_x [expr {16 * $pitch}] [expr {$sae_x + 4.08}] $sae_y
 set y [expr {$sae_y + 1.31}]
-vwire $track(0) [expr {$start(4) - 0.2}] [expr {$y + 0.2}]
-rect via1 [expr {$track(0) - 0.13}] [expr {$y - 0.13}] [expr {$track(0) + 0.13}] [expr {$y + 0.13}]
-box values [expr {$track(0) - 0.13}]um [expr {$y - 0.5}]um [expr {$track(0) + 0.13}]um [expr {$y - 0.3}]um
-label WL5 c metal2
+vwire $wl5_x [expr {[gy 15 1.895] - 0.16}] [expr {$y + 0.16}]
+rect via1 [expr {$wl5_x - 0.13}] [expr {$y - 0.13}] [expr {$wl5_x + 0.13}] [expr {$y + 0.13}]
+label_at WL5 metal2 [expr {$wl5_x - 0.13}] [expr {16 * $pitch + 0.1}] [expr {$wl5_x + 0.13}] [expr {16 * $pitch + 0.3}]
 
 # trim and precharge tracks
-foreach {trim name} {2 TRIM0 3 TRIM1} {
-    set ys [lsort -real $trim_rows($trim)]
-    vwire $track($trim) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}]
-    box values [expr {$track($trim) - 0.13}]um [lindex $ys 0]um [expr {$track($trim) + 0.13}]um [expr {[lindex $ys 0] + 0.2}]um
-    label $name c metal2
-}
-vwire $rpre_x [expr {[gy 0 1.2] - 0.2}] [expr {[gy 12 1.2] + 0.2}]
-box values [expr {$rpre_x - 0.13}]um 1.0um [expr {$rpre_x + 0.13}]um 1.4um
-label RPRE_N c metal2
+set ys [lsort -real $trim_rows(0)]
+rect metal3 [expr {$trim0_x - 0.21}] [expr {[lindex $ys 0] - 0.21}] [expr {$trim0_x + 0.21}] [expr {[lindex $ys end] + 0.21}]
+label_at TRIM0 metal3 [expr {$trim0_x - 0.15}] [lindex $ys 0] [expr {$trim0_x + 0.15}] [expr {[lindex $ys 0] + 0.2}]
+set ys [lsort -real $trim_rows(1)]
+vwire $trim1_x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}]
+label_at TRIM1 metal2 [expr {$trim1_x - 0.13}] [expr {[lindex $ys 0] + 0.25}] [expr {$trim1_x + 0.13}] [expr {[lindex $ys 0] + 0.45}]
+set ys [lsort -real $rpre_rows]
+vwire $rpre_x [expr {[lindex $ys 0] - 0.16}] [expr {[lindex $ys end] + 0.16}]
+label_at RPRE_N metal2 [expr {$rpre_x - 0.13}] [lindex $ys 0] [expr {$rpre_x + 0.13}] [expr {[lindex $ys 0] + 0.16}]
 
 # supply and output ports
-box values [expr {$vss_x - 0.13}]um 1.0um [expr {$vss_x + 0.13}]um 1.4um
-label VSS c metal2
-box values [expr {$vdd_x - 0.13}]um [expr {$pitch + 0.3}]um [expr {$vdd_x + 0.13}]um [expr {$pitch + 0.7}]um
-label VDD c metal2
-box values [expr {$sae_x + 1.2}]um [expr {$sae_y + 3.3}]um [expr {$sae_x + 1.8}]um [expr {$sae_y + 3.58}]um
-label VVDD c metal1
-box values [expr {$sae_x + 1.8}]um [expr {$sae_y + 1.195}]um [expr {$sae_x + 2.5}]um [expr {$sae_y + 1.425}]um
-label SAE c metal1
+label_at VSS metal2 [expr {$vss_x - 0.13}] 1.0 [expr {$vss_x + 0.13}] 1.4
+label_at VDD metal2 [expr {$vdd_x - 0.13}] [expr {$pitch + 0.3}] [expr {$vdd_x + 0.13}] [expr {$pitch + 0.7}]
+label_at VVDD metal1 [expr {$sae_x + 1.2}] [expr {$sae_y + 3.3}] [expr {$sae_x + 1.8}] [expr {$sae_y + 3.58}]
+label_at SAE metal1 [expr {$sae_x + 1.8}] [expr {$sae_y + 1.195}] [expr {$sae_x + 2.5}] [expr {$sae_y + 1.425}]
 
 set index 1
 foreach name {RWL RPRE_N TRIM0 TRIM1 SAE RBL1 RBL2 RBL3 RBL4 WL2 WL3 WL4 WL5 VDD VVDD VSS} {

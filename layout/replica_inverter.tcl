@@ -1,4 +1,7 @@
-# stage inverter in the strip beside a replica row, same rails and well as the row; pmos in three fingers
+# stage inverter in the strip beside a stage's last row, with a trim gate mirrored against it on both edges;
+# the nmos, the vss stub and the substrate tap repeat the trim gate's, the vdd stubs that face the trim
+# gate's stubs repeat them too, the two others end 0.045 um past the edge to keep li spacing to its nand
+# output, and the pmos outputs sit clear of its stubs
 file delete -force replica_inverter.mag
 cellname create replica_inverter
 load replica_inverter
@@ -23,51 +26,58 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # devices
-device nfet_01v8 pulldown 0.50 0.445 w 0.42 l 0.15
-foreach finger {0 1 2} {
-    device pfet_01v8 pullup_$finger [expr {0.50 + 0.44 * $finger}] 1.895 w 0.5 l 0.15
+device nfet_01v8 pulldown 2.38 0.445 w 0.42 l 0.15
+set fingers {1.50 1.94 2.38 2.82 3.26 3.70}
+set index 0
+foreach x $fingers {
+    device pfet_01v8 pullup_$index $x 1.895 w 0.5 l 0.15
+    incr index
 }
 
-# input gate
-rect poly 0.425 0.6 0.575 1.7
-rect poly 0.865 1.065 1.015 1.7
-rect poly 1.305 1.065 1.455 1.7
-rect poly 0.425 1.065 1.455 1.335
-rect pc 1.075 1.115 1.245 1.285
-rect li 0.995 1.115 1.325 1.285
-rect mcon 1.075 1.115 1.245 1.285
-rect metal1 1.0 1.055 1.32 1.345
+# input gate, contact below the first group
+foreach x $fingers {
+    rect poly [expr {$x - 0.075}] 1.065 [expr {$x + 0.075}] 1.7
+}
+rect poly 0.435 1.065 3.775 1.335
+rect poly 2.305 0.6 2.455 1.335
+rect poly 0.525 0.6 0.675 1.335
+rect poly 0.435 0.285 0.765 0.615
+rect pc 0.515 0.365 0.685 0.535
+rect li 0.435 0.365 0.765 0.535
+rect mcon 0.515 0.365 0.685 0.535
+rect metal1 0.44 0.305 0.76 0.595
 
 # output
-rect li 0.635 0.3 0.805 2.0
-rect mcon 0.635 1.81 0.805 1.98
-rect mcon 1.515 1.81 1.685 1.98
-rect metal1 0.575 1.78 1.745 2.01
+rect li 2.515 0.3 2.685 2.0
+foreach x {1.72 2.60 3.48} {
+    rect mcon [expr {$x - 0.085}] 1.81 [expr {$x + 0.085}] 1.98
+}
+rect metal1 1.14 1.78 3.625 2.01
 
 # supplies and taps
-rect li 0.195 -0.085 0.365 0.5
-rect mcon 0.195 -0.085 0.365 0.085
-rect li 0.195 1.8 0.365 2.465
-rect li 1.075 1.8 1.245 2.465
-rect mcon 0.195 2.295 0.365 2.465
-rect mcon 1.075 2.295 1.245 2.465
-rect psd 1.135 -0.205 1.545 0.205
-rect psc 1.255 -0.085 1.425 0.085
-rect li 1.255 -0.165 1.425 0.165
-rect mcon 1.255 -0.085 1.425 0.085
-rect nwell 0 1.335 2.62 2.65
-rect nsd 2.015 1.725 2.425 2.145
-rect nsc 2.135 1.85 2.305 2.02
-rect li 2.135 1.77 2.305 2.10
-rect mcon 2.135 1.85 2.305 2.02
-rect metal1 2.105 1.79 2.335 2.52
-rect metal1 0 -0.14 2.62 0.14
-rect metal1 0 2.24 2.62 2.52
+rect li 2.075 -0.085 2.245 0.5
+rect mcon 2.075 -0.085 2.245 0.085
+foreach {x top} {1.28 2.425 2.16 2.465 3.04 2.465 3.92 2.425} {
+    rect li [expr {$x - 0.085}] 1.8 [expr {$x + 0.085}] $top
+    rect mcon [expr {$x - 0.085}] [expr {$top - 0.17}] [expr {$x + 0.085}] $top
+}
+rect psd 3.015 -0.205 3.425 0.205
+rect psc 3.135 -0.085 3.305 0.085
+rect li 3.135 -0.165 3.305 0.165
+rect mcon 3.135 -0.085 3.305 0.085
+rect nwell 0 1.335 5.1 2.65
+rect nsd 4.5 1.725 4.91 2.145
+rect nsc 4.62 1.85 4.79 2.02
+rect li 4.62 1.77 4.79 2.10
+rect mcon 4.62 1.85 4.79 2.02
+rect metal1 4.59 1.79 4.82 2.52
+rect metal1 0 -0.14 5.1 0.14
+rect metal1 0 2.22 5.1 2.52
 
 # ports
 foreach {name layer x0 y0 x1 y1} {
-    RBL metal1 1.0 1.055 1.32 1.345
-    WL metal1 0.6 1.78 0.9 2.01
+    RBL metal1 0.44 0.305 0.76 0.595
+    WL metal1 2.0 1.78 2.4 2.01
     VDD metal1 1.2 2.24 1.8 2.52
     VSS metal1 0.4 -0.14 1.0 0.14
 } {

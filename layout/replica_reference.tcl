@@ -1,19 +1,20 @@
 # reference single replica bitline: sixteen mirrored replica rows on one bitline, the second bitline and the
-# wordlines of rows 1 to 15 on VSS, the stage cells of the column beside row 0 and the SAE driver above row 15
+# wordlines of rows 1 to 15 on VSS; the inverter, precharge and SAE driver are placed as for the column's
+# fourth stage, beside and above row 15
 file delete -force replica_reference.mag
 cellname create replica_reference
 load replica_reference
 snap internal
 
 set pitch 2.38
-set rwl_x 3.35
-set trip_x 3.75
-set inverter_x 9.06
-set precharge_x 11.68
-set rpre_x 13.08
-set vss_x 14.2
-set vdd_x 14.6
-set right 14.85
+set rwl_x 3.6
+set strip 3.3
+set trip_x [expr {$strip + 1.72}]
+set precharge_x [expr {$strip + 5.1}]
+set rpre_x [expr {$precharge_x + 1.45}]
+set vss_x 11.6
+set vdd_x 12.0
+set right 12.25
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -80,27 +81,27 @@ for {set row 1} {$row < 16} {incr row} {
     rect metal1 3.05 [expr {min($y, $rail) - 0.115}] 3.28 [expr {max($y, $rail) + 0.115}]
 }
 
-# bitline on metal3 to the inverter and the precharge
-set y [gy 0 1.2]
-set ytop [gy 0 1.935]
-rect metal3 0.08 [expr {$y - 0.21}] [expr {$precharge_x + 0.87}] [expr {$y + 0.21}]
-rect metal3 [expr {$precharge_x + 0.51}] [expr {$y - 0.21}] [expr {$precharge_x + 0.93}] [expr {$ytop + 0.21}]
+# bitline on metal3 across row 15 to the inverter and the precharge
+set y [gy 15 0.45]
+set ytop [gy 15 1.935]
+rect metal3 0.08 [expr {$y - 0.21}] [expr {$precharge_x + 0.93}] [expr {$y + 0.21}]
+rect metal3 [expr {$precharge_x + 0.51}] [expr {min($y, $ytop) - 0.21}] [expr {$precharge_x + 0.93}] [expr {max($y, $ytop) + 0.21}]
 via2 0.28 $y
-set x [expr {$inverter_x + 1.16}]
+set x [expr {$strip + 0.6}]
 via2 $x $y
 via1 $x $y
 set x [expr {$precharge_x + 0.72}]
 via2 $x $ytop
 via1 $x $ytop
-box values 0.2um [expr {$y - 0.2}]um 0.8um [expr {$y + 0.2}]um
+box values 0.5um [expr {$y - 0.2}]um 1.0um [expr {$y + 0.2}]um
 label RBL c metal3
 
-# trip inverter and precharge beside row 0
-place replica_inverter inverter $inverter_x 0
-place replica_precharge precharge $precharge_x 0
-set y [gy 0 1.2]
+# trip inverter and precharge beside row 15
+place replica_inverter inverter $strip 15
+place replica_precharge precharge $precharge_x 15
+set y [gy 15 1.2]
 via1 $rpre_x $y
-vwire $rpre_x [expr {$y - 0.2}] [expr {$y + 0.2}]
+vwire $rpre_x [expr {$y - 0.3}] [expr {$y + 0.3}]
 box values [expr {$rpre_x - 0.13}]um [expr {$y - 0.1}]um [expr {$rpre_x + 0.13}]um [expr {$y + 0.1}]um
 label RPRE_N c metal2
 
@@ -112,7 +113,7 @@ vwire $rwl_x [expr {$y - 0.2}] [expr {$y + 0.2}]
 box values [expr {$rwl_x - 0.13}]um [expr {$y - 0.1}]um [expr {$rwl_x + 0.13}]um [expr {$y + 0.1}]um
 label RWL c metal2
 
-# trip node up to the SAE driver above the rows
+# trip node straight up to the SAE driver
 set sae_y [expr {16 * $pitch + 0.5}]
 set sae_x [expr {$trip_x - 0.28}]
 box values 0 0 0 0
@@ -121,13 +122,12 @@ getcell sae_driver child 0 0
 identify sae
 select clear
 rect metal1 $sae_x [expr {16 * $pitch}] [expr {$sae_x + 4.08}] $sae_y
-set y [gy 0 1.895]
-hwire [expr {$trip_x - 0.16}] [expr {$inverter_x + 0.6}] $y
+set y [gy 15 1.895]
 via1 $trip_x $y
 set top [expr {$sae_y + 1.31}]
-vwire $trip_x [expr {$y - 0.2}] [expr {$top + 0.2}]
+vwire $trip_x [expr {$y - 0.16}] [expr {$top + 0.16}]
 rect via1 [expr {$trip_x - 0.13}] [expr {$top - 0.13}] [expr {$trip_x + 0.13}] [expr {$top + 0.13}]
-box values [expr {$trip_x - 0.13}]um 3.0um [expr {$trip_x + 0.13}]um 3.4um
+box values [expr {$trip_x - 0.13}]um [expr {16 * $pitch + 0.1}]um [expr {$trip_x + 0.13}]um [expr {16 * $pitch + 0.3}]um
 label TRIP c metal2
 
 # supply and output ports

@@ -1,5 +1,5 @@
 # trim wordline gate in the strip beside a replica row: nand2 and inverter on the row's rails and well; the
-# inputs and the output leave on the left edge, where the column's channel takes them
+# trim input and the output leave on the left edge, and the stage wordline drops onto the gate pad from above
 file delete -force replica_trim_gate.mag
 cellname create replica_trim_gate
 load replica_trim_gate
@@ -48,9 +48,7 @@ rect li 1.115 0.845 1.445 1.015
 rect mcon 0.415 0.845 0.585 1.015
 rect mcon 1.195 0.845 1.365 1.015
 rect metal1 0 0.815 0.645 1.045
-rect metal1 1.135 0.815 1.425 1.045
-rect metal1 1.165 0.3 1.395 0.815
-rect metal1 0 0.3 1.395 0.53
+rect metal1 1.135 0.8 1.465 1.06
 
 # nand output to the inverter gate
 rect li 1.415 0.215 1.89 0.675
@@ -95,7 +93,7 @@ rect metal1 0 2.24 4.06 2.52
 
 # ports
 foreach {name layer x0 y0 x1 y1} {
-    WL metal1 0 0.3 0.4 0.53
+    WL metal1 1.135 0.8 1.425 1.06
     TRIM metal1 0 0.815 0.3 1.045
     TWL metal1 0 1.235 0.4 1.465
     VDD metal1 1.2 2.24 1.8 2.52
