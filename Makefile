@@ -12,7 +12,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots mc-300 share crossings clean
+.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots layout-plots mc-300 share crossings clean
 
 all: netlists rtl layouts
 
@@ -80,6 +80,14 @@ signoff: all
 plots: all
 	signoff sim signoff/sram.toml snm rw --corner tt --out build/plots
 	PYTHONPATH=. $(PYTHON) doc/plots.py --butterfly build/plots/spec/snm/tt/butterfly.txt --waves build/plots/spec/rw/tt/rw_waves.txt
+
+# small views of the drawn blocks for the datasheet, from the GDS that signoff's extraction writes
+layout-plots: all
+	signoff extract signoff/sense_amp.toml sense_amp --out build/plots/extract-sense_amp --to build/plots/extracted
+	signoff extract signoff/replica_chain.toml replica_column replica_reference --out build/plots/extract-replica \
+	  --to build/plots/extracted
+	for cell in sense_amp replica_column replica_reference; do \
+	  $(PYTHON) doc/layout_png.py build/plots/extracted/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 test: check-generated pytest signoff
 
