@@ -1,7 +1,8 @@
 # replica column: four stages of four mirrored replica rows, the three trim rows of a stage first and its
-# stage row last; the trim gates, and beside each stage row its inverter and precharge, sit in one strip
-# next to the rows, so that each inverter is next to the rows that its wordline drives; the wordlines run
-# on one metal2 track over the strip and the trim bits come from the right on metal3
+# stage row last; the trim gates and beside each stage row its inverter sit in one strip right of the rows,
+# so that each inverter is next to the rows that its wordline drives, and each stage precharge sits left of
+# its stage row to keep the stage bitline short; the wordlines run on one metal2 track over the strip and
+# the trim bits come from the right on metal3
 file delete -force replica_column.mag
 cellname create replica_column
 load replica_column
@@ -11,8 +12,10 @@ set pitch 2.38
 set strip 3.3
 set track [expr {$strip + 1.3}]
 set output_x [expr {$strip + 1.72}]
-set precharge_x [expr {$strip + 5.1}]
-set rpre_x [expr {$precharge_x + 1.45}]
+set precharge_x -0.25
+set rbl_x [expr {$precharge_x - 0.72}]
+set rpre_x [expr {$precharge_x - 1.4}]
+set left [expr {$precharge_x - 2.18}]
 set trim1_x 10.4
 set trim0_x 11.15
 set vss_x 11.6
@@ -54,6 +57,7 @@ proc via1 {x y} {
 }
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 proc label_at {name layer x0 y0 x1 y1} {
@@ -67,11 +71,12 @@ for {set row 0} {$row < 16} {incr row} {
 }
 for {set edge 0} {$edge <= 16} {incr edge} {
     set y [expr {$edge * $pitch}]
-    rect metal1 0 [expr {$y - 0.14}] $right [expr {$y + 0.14}]
     if {$edge % 2} {
-        rect nwell 0 [expr {$y - 0.965}] $right [expr {$y + 0.965}]
+        rect metal1 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+        rect nwell $left [expr {$y - 0.965}] $right [expr {$y + 0.965}]
         rect via1 [expr {$vdd_x - 0.13}] [expr {$y - 0.13}] [expr {$vdd_x + 0.13}] [expr {$y + 0.13}]
     } else {
+        rect metal1 0 [expr {$y - 0.14}] $right [expr {$y + 0.14}]
         rect via1 [expr {$vss_x - 0.13}] [expr {$y - 0.13}] [expr {$vss_x + 0.13}] [expr {$y + 0.13}]
     }
 }
@@ -113,29 +118,33 @@ for {set stage 0} {$stage < 4} {incr stage} {
         }
     }
 
-    # stage row on the stage wordline
-    set y [gy $last 1.35]
+    # stage row on the stage wordline, stepped up clear of the inverter's input poly
+    set y [gy $last 1.51]
+    rect metal1 3.0 [expr {min([gy $last 1.235], [gy $last 1.625])}] $strip [expr {max([gy $last 1.235], [gy $last 1.625])}]
     hwire 3.0 [expr {$track + 0.16}] $y
     via1 $track $y
     set top($stage) $y
 
-    # stage bitline on metal3 across the stage row to the inverter and the precharge
+    # stage bitline on metal3 across the stage row, from the precharge on the far side of the rows to the inverter
     set y [gy $last 0.45]
     set ytop [gy $last 1.935]
-    rect metal3 0.08 [expr {$y - 0.21}] [expr {$precharge_x + 0.93}] [expr {$y + 0.21}]
-    rect metal3 [expr {$precharge_x + 0.51}] [expr {min($y, $ytop) - 0.21}] [expr {$precharge_x + 0.93}] [expr {max($y, $ytop) + 0.21}]
+    rect metal3 [expr {$rbl_x - 0.15}] [expr {$y - 0.15}] [expr {$strip + 0.75}] [expr {$y + 0.15}]
+    rect metal3 [expr {$rbl_x - 0.15}] [expr {min($y, $ytop)}] [expr {$rbl_x + 0.15}] [expr {max($y, $ytop)}]
     foreach x {0.28 2.72} { via2 $x $y }
     set x [expr {$strip + 0.6}]
     via2 $x $y
     via1 $x $y
-    set x [expr {$precharge_x + 0.72}]
-    via2 $x $ytop
-    via1 $x $ytop
-    label_at RBL[expr {$stage + 1}] metal3 0.5 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+    via2 $rbl_x $ytop
+    via1 $rbl_x $ytop
+    label_at RBL[expr {$stage + 1}] metal3 0.5 [expr {$y - 0.1}] 1.0 [expr {$y + 0.1}]
 
-    # inverter and precharge beside the stage row
+    # inverter and precharge beside the stage row, the precharge turned to face the rows
     place replica_inverter inverter[expr {$stage + 1}] $strip $last
-    place replica_precharge precharge[expr {$stage + 1}] $precharge_x $last
+    box values 0 0 0 0
+    box position ${precharge_x}um [expr {($last + 1) * $pitch}]um
+    getcell replica_precharge 180 child 0 0
+    identify precharge[expr {$stage + 1}]
+    select clear
     set y [gy $last 1.2]
     via1 $rpre_x $y
     lappend rpre_rows $y
@@ -171,7 +180,7 @@ box position ${sae_x}um ${sae_y}um
 getcell sae_driver child 0 0
 identify sae
 select clear
-rect metal1 $sae_x [expr {16 * $pitch}] [expr {$sae_x + 4.08}] $sae_y
+rect metal1 $sae_x [expr {16 * $pitch}] [expr {$sae_x + 6.72}] $sae_y
 set y [expr {$sae_y + 1.31}]
 vwire $wl5_x [expr {[gy 15 1.895] - 0.16}] [expr {$y + 0.16}]
 rect via1 [expr {$wl5_x - 0.13}] [expr {$y - 0.13}] [expr {$wl5_x + 0.13}] [expr {$y + 0.13}]
@@ -191,8 +200,8 @@ label_at RPRE_N metal2 [expr {$rpre_x - 0.13}] [lindex $ys 0] [expr {$rpre_x + 0
 # supply and output ports
 label_at VSS metal2 [expr {$vss_x - 0.13}] 1.0 [expr {$vss_x + 0.13}] 1.4
 label_at VDD metal2 [expr {$vdd_x - 0.13}] [expr {$pitch + 0.3}] [expr {$vdd_x + 0.13}] [expr {$pitch + 0.7}]
-label_at VVDD metal1 [expr {$sae_x + 1.2}] [expr {$sae_y + 3.3}] [expr {$sae_x + 1.8}] [expr {$sae_y + 3.58}]
-label_at SAE metal1 [expr {$sae_x + 1.8}] [expr {$sae_y + 1.195}] [expr {$sae_x + 2.5}] [expr {$sae_y + 1.425}]
+label_at VVDD metal1 [expr {$sae_x + 1.2}] [expr {$sae_y + 4.05}] [expr {$sae_x + 1.8}] [expr {$sae_y + 4.33}]
+label_at SAE metal1 [expr {$sae_x + 3.0}] [expr {$sae_y + 1.195}] [expr {$sae_x + 3.7}] [expr {$sae_y + 1.425}]
 
 set index 1
 foreach name {RWL RPRE_N TRIM0 TRIM1 SAE RBL1 RBL2 RBL3 RBL4 WL2 WL3 WL4 WL5 VDD VVDD VSS} {

@@ -52,7 +52,7 @@ rect li 2.515 0.3 2.685 2.0
 foreach x {1.72 2.60 3.48} {
     rect mcon [expr {$x - 0.085}] 1.81 [expr {$x + 0.085}] 1.98
 }
-rect metal1 1.14 1.78 3.625 2.01
+rect metal1 1.555 1.78 3.625 2.01
 
 # supplies and taps
 rect li 2.075 -0.085 2.245 0.5

@@ -10,8 +10,10 @@ set pitch 2.38
 set rwl_x 3.6
 set strip 3.3
 set trip_x [expr {$strip + 1.72}]
-set precharge_x [expr {$strip + 5.1}]
-set rpre_x [expr {$precharge_x + 1.45}]
+set precharge_x -0.25
+set rbl_x [expr {$precharge_x - 0.72}]
+set rpre_x [expr {$precharge_x - 1.4}]
+set left [expr {$precharge_x - 2.18}]
 set vss_x 11.6
 set vdd_x 12.0
 set right 12.25
@@ -50,6 +52,7 @@ proc via1 {x y} {
 }
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
@@ -59,11 +62,11 @@ for {set row 0} {$row < 16} {incr row} {
 }
 for {set edge 0} {$edge <= 16} {incr edge} {
     set y [expr {$edge * $pitch}]
-    rect metal1 0 [expr {$y - 0.14}] $right [expr {$y + 0.14}]
+    rect metal1 [expr {$edge % 2 ? $left : 0}] [expr {$y - 0.14}] $right [expr {$y + 0.14}]
     rect metal2 0.15 [expr {$y - 0.3}] 0.41 [expr {$y + 0.3}]
     rect metal2 2.59 [expr {$y - 0.3}] 2.85 [expr {$y + 0.3}]
     if {$edge % 2} {
-        rect nwell 0 [expr {$y - 0.965}] $right [expr {$y + 0.965}]
+        rect nwell $left [expr {$y - 0.965}] $right [expr {$y + 0.965}]
         rect via1 [expr {$vdd_x - 0.13}] [expr {$y - 0.13}] [expr {$vdd_x + 0.13}] [expr {$y + 0.13}]
     } else {
         rect via1 [expr {$vss_x - 0.13}] [expr {$y - 0.13}] [expr {$vss_x + 0.13}] [expr {$y + 0.13}]
@@ -81,24 +84,27 @@ for {set row 1} {$row < 16} {incr row} {
     rect metal1 3.05 [expr {min($y, $rail) - 0.115}] 3.28 [expr {max($y, $rail) + 0.115}]
 }
 
-# bitline on metal3 across row 15 to the inverter and the precharge
+# bitline on metal3 across row 15, from the precharge left of the rows to the inverter
 set y [gy 15 0.45]
 set ytop [gy 15 1.935]
-rect metal3 0.08 [expr {$y - 0.21}] [expr {$precharge_x + 0.93}] [expr {$y + 0.21}]
-rect metal3 [expr {$precharge_x + 0.51}] [expr {min($y, $ytop) - 0.21}] [expr {$precharge_x + 0.93}] [expr {max($y, $ytop) + 0.21}]
+rect metal3 [expr {$rbl_x - 0.15}] [expr {$y - 0.15}] [expr {$strip + 0.75}] [expr {$y + 0.15}]
+rect metal3 [expr {$rbl_x - 0.15}] [expr {min($y, $ytop)}] [expr {$rbl_x + 0.15}] [expr {max($y, $ytop)}]
 via2 0.28 $y
 set x [expr {$strip + 0.6}]
 via2 $x $y
 via1 $x $y
-set x [expr {$precharge_x + 0.72}]
-via2 $x $ytop
-via1 $x $ytop
-box values 0.5um [expr {$y - 0.2}]um 1.0um [expr {$y + 0.2}]um
+via2 $rbl_x $ytop
+via1 $rbl_x $ytop
+box values 0.5um [expr {$y - 0.1}]um 1.0um [expr {$y + 0.1}]um
 label RBL c metal3
 
-# trip inverter and precharge beside row 15
+# trip inverter right of row 15 and precharge left of it
 place replica_inverter inverter $strip 15
-place replica_precharge precharge $precharge_x 15
+box values 0 0 0 0
+box position ${precharge_x}um [expr {16 * $pitch}]um
+getcell replica_precharge 180 child 0 0
+identify precharge
+select clear
 set y [gy 15 1.2]
 via1 $rpre_x $y
 vwire $rpre_x [expr {$y - 0.3}] [expr {$y + 0.3}]
@@ -121,7 +127,7 @@ box position ${sae_x}um ${sae_y}um
 getcell sae_driver child 0 0
 identify sae
 select clear
-rect metal1 $sae_x [expr {16 * $pitch}] [expr {$sae_x + 4.08}] $sae_y
+rect metal1 $sae_x [expr {16 * $pitch}] [expr {$sae_x + 6.72}] $sae_y
 set y [gy 15 1.895]
 via1 $trip_x $y
 set top [expr {$sae_y + 1.31}]
@@ -135,9 +141,9 @@ box values [expr {$vss_x - 0.13}]um 1.0um [expr {$vss_x + 0.13}]um 1.4um
 label VSS c metal2
 box values [expr {$vdd_x - 0.13}]um [expr {$pitch + 0.3}]um [expr {$vdd_x + 0.13}]um [expr {$pitch + 0.7}]um
 label VDD c metal2
-box values [expr {$sae_x + 1.2}]um [expr {$sae_y + 3.3}]um [expr {$sae_x + 1.8}]um [expr {$sae_y + 3.58}]um
+box values [expr {$sae_x + 1.2}]um [expr {$sae_y + 4.05}]um [expr {$sae_x + 1.8}]um [expr {$sae_y + 4.33}]um
 label VVDD c metal1
-box values [expr {$sae_x + 1.8}]um [expr {$sae_y + 1.195}]um [expr {$sae_x + 2.5}]um [expr {$sae_y + 1.425}]um
+box values [expr {$sae_x + 3.0}]um [expr {$sae_y + 1.195}]um [expr {$sae_x + 3.7}]um [expr {$sae_y + 1.425}]um
 label SAE c metal1
 
 set index 1

@@ -1,5 +1,5 @@
-# sense enable driver on VVDD, placed above the replica rows with its own n-well; every finger is 0.75 um
-# of nmos and 1.5 um of pmos, one finger in the first inverter and four in the second
+# sense enable driver on VVDD, placed above the replica rows with its own n-well; the first inverter is three
+# fingers of 0.75 um nmos and 0.5 um pmos, the second eight fingers of 0.5 um nmos and 2.25 um pmos
 file delete -force sae_driver.mag
 cellname create sae_driver
 load sae_driver
@@ -23,67 +23,80 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+set first {0.50 0.94 1.38}
+set second {2.40 2.84 3.28 3.72 4.16 4.60 5.04 5.48}
+set rail 4.19
+set width 6.72
+
 # devices
-device nfet_01v8 first_pulldown 0.50 0.61 w 0.75 l 0.15
-device pfet_01v8 first_pullup 0.50 2.385 w 1.5 l 0.15
-foreach finger {0 1 2 3} {
-    set x [expr {1.52 + 0.44 * $finger}]
-    device nfet_01v8 second_pulldown_$finger $x 0.61 w 0.75 l 0.15
-    device pfet_01v8 second_pullup_$finger $x 2.385 w 1.5 l 0.15
+set index 0
+foreach x $first {
+    device nfet_01v8 first_pulldown_$index $x 0.61 w 0.75 l 0.15
+    device pfet_01v8 first_pullup_$index $x 1.885 w 0.5 l 0.15
+    incr index
+}
+set index 0
+foreach x $second {
+    device nfet_01v8 second_pulldown_$index $x 0.485 w 0.5 l 0.15
+    device pfet_01v8 second_pullup_$index $x 2.76 w 2.25 l 0.15
+    incr index
 }
 
 # first inverter gate, contact left of the device
-rect poly 0.425 0.9 0.575 1.7
-rect poly 0.115 1.175 0.575 1.445
+foreach x $first {
+    rect poly [expr {$x - 0.075}] 0.9 [expr {$x + 0.075}] 1.7
+}
+rect poly 0.115 1.175 1.455 1.445
 rect pc 0.195 1.225 0.365 1.395
 rect li 0.115 1.225 0.445 1.395
 rect mcon 0.195 1.225 0.365 1.395
 rect metal1 0.15 1.15 0.41 1.47
 
 # internal node to the second inverter gates
-rect li 0.635 0.4 0.805 2.9
-rect li 0.635 1.225 1.225 1.395
-rect pc 0.975 1.225 1.145 1.395
-rect poly 0.895 1.175 2.915 1.445
-foreach finger {0 1 2 3} {
-    set x [expr {1.445 + 0.44 * $finger}]
-    rect poly $x 0.9 [expr {$x + 0.15}] 1.7
+foreach x {0.72 1.60} {
+    rect li [expr {$x - 0.085}] 0.4 [expr {$x + 0.085}] 2.1
+}
+rect li 0.635 1.225 2.06 1.395
+rect pc 1.81 1.225 1.98 1.395
+rect poly 1.73 1.175 5.555 1.445
+foreach x $second {
+    rect poly [expr {$x - 0.075}] 0.7 [expr {$x + 0.075}] 1.7
 }
 
 # output
-rect li 1.655 0.4 1.825 2.9
-rect li 2.535 0.4 2.705 2.9
-rect mcon 1.655 1.225 1.825 1.395
-rect mcon 2.535 1.225 2.705 1.395
-rect metal1 1.595 1.195 2.765 1.425
+foreach x {2.62 3.50 4.38 5.26} {
+    rect li [expr {$x - 0.085}] 0.3 [expr {$x + 0.085}] 3.9
+    rect mcon [expr {$x - 0.085}] 1.225 [expr {$x + 0.085}] 1.395
+}
+rect metal1 2.475 1.195 5.405 1.425
 
 # supplies and taps
-foreach x {0.28 1.30 2.18 3.06} {
+foreach x {0.28 1.16 2.18 3.06 3.94 4.82 5.70} {
     set x0 [expr {$x - 0.085}]
     set x1 [expr {$x + 0.085}]
     rect li $x0 -0.085 $x1 0.6
     rect mcon $x0 -0.085 $x1 0.085
-    rect li $x0 2.2 $x1 3.525
-    rect mcon $x0 3.355 $x1 3.525
+    rect li $x0 1.7 $x1 [expr {$rail + 0.085}]
+    rect mcon $x0 [expr {$rail - 0.085}] $x1 [expr {$rail + 0.085}]
 }
-rect psd 3.475 -0.205 3.885 0.205
-rect psc 3.595 -0.085 3.765 0.085
-rect li 3.595 -0.165 3.765 0.165
-rect mcon 3.595 -0.085 3.765 0.085
-rect nwell 0 1.325 4.08 3.75
-rect nsd 3.475 2.6 3.885 3.02
-rect nsc 3.595 2.725 3.765 2.895
-rect li 3.595 2.645 3.765 2.975
-rect mcon 3.595 2.725 3.765 2.895
-rect metal1 3.565 2.665 3.795 3.58
-rect metal1 0 -0.14 4.08 0.14
-rect metal1 0 3.3 4.08 3.58
+rect psd 6.115 -0.205 6.525 0.205
+rect psc 6.235 -0.085 6.405 0.085
+rect li 6.235 -0.165 6.405 0.165
+rect mcon 6.235 -0.085 6.405 0.085
+rect nwell 0 1.325 $width [expr {$rail + 0.31}]
+rect nsd 6.115 3.35 6.525 3.77
+rect nsc 6.235 3.475 6.405 3.645
+rect li 6.235 3.395 6.405 3.725
+rect mcon 6.235 3.475 6.405 3.645
+rect metal1 6.205 3.415 6.435 [expr {$rail + 0.14}]
+rect metal1 0 -0.14 $width 0.14
+rect metal1 0 [expr {$rail - 0.14}] $width [expr {$rail + 0.14}]
 
 # ports
 foreach {name layer x0 y0 x1 y1} {
     IN metal1 0.15 1.15 0.41 1.47
-    SAE metal1 1.8 1.195 2.5 1.425
-    VVDD metal1 1.2 3.3 1.8 3.58
+    SAE metal1 3.0 1.195 3.7 1.425
+    VVDD metal1 1.2 4.05 1.8 4.33
     VSS metal1 1.2 -0.14 1.8 0.14
 } {
     box values ${x0}um ${y0}um ${x1}um ${y1}um

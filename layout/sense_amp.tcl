@@ -38,6 +38,15 @@ proc via1m {x y} {
     via1 [expr {$width - $x}] $y
 }
 
+# poly contact up to metal 1 on a gate stripe, with the pad wide along x
+proc gatecontact {x y} {
+    r poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    r polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    r m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
 # the generator centres the cell on its bounding box, so the channel sits off the origin
 # by half the gate contact's reach whenever only one end of the gate is contacted
 proc mos {type w l topc botc} {
@@ -80,150 +89,158 @@ proc tap {diff contact y} {
 }
 
 # device cells
-set iso [mos pfet 0.42 0.15 0 1]
-set crossp [mos pfet 0.84 0.30 0 1]
-set latchn [mos nfet 1.5 0.40 1 0]
+set sae_p [mos pfet 0.42 0.15 0 0]
+set sae_n [mos nfet 0.42 0.15 0 0]
 set tailn [mos nfet 0.75 0.15 0 0]
-set outn_top [mos nfet 0.42 0.15 0 1]
-set invn [mos nfet 0.42 0.15 0 1]
-set invp [mos pfet 0.42 0.15 1 0]
-set outp_top [mos pfet 0.84 0.15 1 0]
-set outp_bot [mos pfet 0.84 0.15 0 1]
+set latchn [mos nfet 1.5 0.40 0 1]
+set crossp [mos pfet 0.84 0.30 1 0]
+set pullup_top [mos pfet 0.84 0.15 1 0]
+set pullup_bot [mos pfet 0.84 0.15 0 0]
+set pulldown_top [mos nfet 0.42 0.15 0 0]
+set pulldown_bot [mos nfet 0.42 0.15 0 1]
 
 load sense_amp
 box values 0 0 0 0
 snap internal
 
 # rows, top to bottom
-set y_iso -0.45
-set y_sae -0.98
-set y_ntap -1.50
-set y_crossp -2.37
-set y_cross_right -3.40
-set y_cross_left -3.80
-set y_latch -5.04
-set y_tail_join -6.025
-set y_tail -6.635
-set y_tail_gate -7.305
-set y_ptap -7.85
-set y_out1 -8.51
-set y_out2 -9.76
-set y_invn -10.76
-set y_inv_gate -11.45
-set y_invp -12.15
-set y_outp1 -13.405
-set y_outp2 -14.715
-set y_ntap2 -16.05
-set bottom -16.50
+set y_ntap 0.34
+set y_saeb_p -0.345
+set y_band_p -1.035
+set y_sae -1.575
+set y_band_n -2.075
+set y_tail -2.24
+set y_ptap -3.09
+set y_latch -4.315
+set y_cross_left -5.555
+set y_cross_right -5.955
+set y_crossp -6.985
+set y_ntap2 -7.88
+set y_pullup1 -9.12
+set y_pullup2 -10.43
+set y_nor_gate -11.185
+set y_pulldown1 -11.73
+set y_pulldown2 -12.65
+set y_ptap2 -13.675
 
 # wells and taps
-r nwell 0 -3.30 $width 0.10
-r nwell 0 $bottom $width -11.6
+r nwell 0 -1.445 $width 0.70
+r nwell 0 -11.16 $width -6.055
 tap nsd nsc $y_ntap
 tap psd psc $y_ptap
 tap nsd nsc $y_ntap2
+tap psd psc $y_ptap2
 
-# input isolation pair, LEFT and BL on the outer and inner strips
-pair $iso M1 M2 0.55 $y_iso
-r m1 0 [expr {$y_sae - 0.115}] $width [expr {$y_sae + 0.115}]
-via1 $mid $y_sae
-via1m 0.33 $y_iso
-via1m 0.77 $y_iso
-rm m2 0.70 $y_iso 0.84 0.10
+# SAE band: isolation pair and SAEB pmos over the tail halves and SAEB nmos, every gate on one poly bar
+pair $sae_p M1 M2 0.545 $y_band_p
+place $sae_p M8 $mid $y_saeb_p
 
-# cross-coupled pmos, sources up to the tap rail
-pair $crossp M3 M4 0.625 $y_crossp
-via1m 0.33 $y_crossp
-rm m1 0.805 [expr {$y_crossp + 0.42}] 1.035 [expr {$y_ntap - 0.17}]
+# the generator's well reaches towards the nmos row, so the pair is cut back to the drawn well
+foreach name {M1 M2} {
+    flatten -doinplace $name
+}
+box 0um -1.8um ${width}um -1.445um
+erase nwell
 
-# latch nmos on TAIL
+pair $tailn M7a M7b 0.50 $y_tail
+place $sae_n M9 $mid $y_band_n
+rm poly 0.47 $y_sae 0.62 -1.245
+rm poly 0.425 -1.865 0.575 $y_sae
+r poly [expr {$mid - 0.075}] -1.865 [expr {$mid + 0.075}] -0.555
+r poly 0.425 [expr {$y_sae - 0.085}] [expr {$width - 0.425}] [expr {$y_sae + 0.085}]
+gatecontact $mid $y_sae
+r m1 0 [expr {$y_sae - 0.07}] $width [expr {$y_sae + 0.07}]
+
+# bitlines in from the top edge, latch nodes out on the outer strips
+via1m 0.325 $y_band_p
+via1m 0.765 $y_band_p
+rm m2 0.695 $y_band_p 0.835 0.70
+
+# SAEB inverter, drains joined over the SAE line
+r m1 1.165 -0.135 1.395 [expr {$y_ntap - 0.17}]
+via1 1.72 $y_saeb_p
+via1 1.72 $y_band_n
+r m2 1.65 $y_band_n 1.79 $y_saeb_p
+r m2 [expr {$mid - 0.07}] [expr {$y_band_n - 0.16}] 1.85 [expr {$y_band_n + 0.16}]
+
+# tail and SAEB nmos sources down to the rail, tail drains across it to the latch nmos
+rm m1 0.165 [expr {$y_ptap + 0.17}] 0.395 -2.615
+r m1 1.165 [expr {$y_ptap + 0.17}] 1.395 -2.285
+via1m 0.72 $y_tail
+
+# latch nmos on TAIL, sources joined between the pair
 pair $latchn M5 M6 0.675 $y_latch
 via1m 0.33 $y_latch
+via1m 1.02 -3.725
+rm m2 0.65 -3.855 0.79 $y_tail
+rm m2 0.65 -3.885 1.15 -3.565
+r m1 0.905 -4.30 [expr {$width - 0.905}] -4.07
 
-# latch node trunks, LEFT and RIGHT
-rm m2 0.21 [expr {$y_outp2 - 0.985}] 0.35 $y_iso
-
-# gate links pmos to nmos, and the crossing of each node to the far side
-rm m1 0.51 [expr {$y_latch + 1.14}] 0.77 [expr {$y_crossp - 0.625}]
+# gate links nmos to pmos, and the crossing of each node to the far side
+rm m1 0.51 [expr {$y_crossp + 0.625}] 0.77 [expr {$y_latch - 0.91}]
 via1 0.64 $y_cross_right
 via1 [expr {$width - 0.64}] $y_cross_left
 r m2 0.51 [expr {$y_cross_right - 0.07}] [expr {$width - 0.21}] [expr {$y_cross_right + 0.07}]
 r m2 0.21 [expr {$y_cross_left - 0.07}] [expr {$width - 0.51}] [expr {$y_cross_left + 0.07}]
 
-# SAE down the centre, on metal 1 under the crossings
-r m2 [expr {$mid - 0.07}] -3.05 [expr {$mid + 0.07}] $y_sae
-via1 $mid -3.05 x
-r m1 [expr {$mid - 0.07}] -4.15 [expr {$mid + 0.07}] -3.05
-via1 $mid -4.15 x
-r m2 [expr {$mid - 0.07}] $y_inv_gate [expr {$mid + 0.07}] -4.15
+# cross-coupled pmos, sources down to the tap rail
+pair $crossp M3 M4 0.625 $y_crossp
+via1m 0.33 $y_crossp
+rm m1 0.805 [expr {$y_ntap2 + 0.17}] 1.035 [expr {$y_crossp - 0.42}]
 
-# tail device in two mirrored halves, gates joined by a poly bar below
-pair $tailn M7a M7b 0.80 $y_tail
-rm m1 0.905 [expr {$y_tail + 0.375}] 1.135 [expr {$y_latch - 0.75}]
-r m1 0.905 [expr {$y_tail_join - 0.075}] [expr {$width - 0.905}] [expr {$y_tail_join + 0.075}]
-r poly 0.725 [expr {$y_tail_gate - 0.165}] [expr {$width - 0.725}] [expr {$y_tail - 0.505}]
-r polycont [expr {$mid - 0.085}] [expr {$y_tail_gate - 0.085}] [expr {$mid + 0.085}] [expr {$y_tail_gate + 0.085}]
-r li [expr {$mid - 0.165}] [expr {$y_tail_gate - 0.085}] [expr {$mid + 0.165}] [expr {$y_tail_gate + 0.085}]
-r mcon [expr {$mid - 0.085}] [expr {$y_tail_gate - 0.085}] [expr {$mid + 0.085}] [expr {$y_tail_gate + 0.085}]
-r m1 [expr {$mid - 0.145}] [expr {$y_tail_gate - 0.13}] [expr {$mid + 0.145}] [expr {$y_tail_gate + 0.13}]
-via1 $mid $y_tail_gate
-rm m1 0.465 [expr {$y_ptap + 0.17}] 0.695 [expr {$y_tail - 0.375}]
+# latch node trunks, LEFT and RIGHT
+rm m2 0.21 $y_nor_gate 0.35 $y_band_p
 
-# output nor pull-downs on SOB and SO
-pair $outn_top M16 M12 0.85 $y_out1
-pair $outn_top M17 M13 0.85 $y_out2
-rm m1 0.515 [expr {$y_out1 + 0.21}] 0.745 [expr {$y_ptap - 0.17}]
-rm m1 0.15 [expr {$y_out1 - 0.66}] 0.995 [expr {$y_out1 - 0.40}]
-via1m 0.28 [expr {$y_out1 - 0.53}]
-via1m 0.63 $y_out1
-via1m 0.63 $y_out2
-rm m2 0.56 $y_out2 0.70 $y_out1
-via1m 1.07 $y_out1
-via1m 1.07 $y_out2
-r m1 0.705 [expr {$y_out2 - 0.645}] [expr {$width - 0.705}] [expr {$y_out2 - 0.415}]
+# SAEB down the centre, on metal 1 under the crossings
+r m2 [expr {$mid - 0.07}] -5.205 [expr {$mid + 0.07}] $y_band_n
+via1 $mid -5.205 x
+r m1 [expr {$mid - 0.07}] -6.305 [expr {$mid + 0.07}] -5.205
+via1 $mid -6.305 x
+r m2 [expr {$mid - 0.07}] [expr {$y_pulldown2 - 0.485}] [expr {$mid + 0.07}] -6.305
 
-# SAEB inverter on the centre line, gates joined across the well edge
-place $invn M9 $mid $y_invn
-place $invp M8 $mid $y_invp
-r m1 [expr {$mid - 0.145}] [expr {$y_invp + 0.415}] [expr {$mid + 0.145}] [expr {$y_invn - 0.415}]
-via1 $mid $y_inv_gate
-r poly [expr {$mid - 0.165}] [expr {$y_invp + 0.60}] [expr {$mid + 0.165}] [expr {$y_invn - 0.55}]
-r m1 1.165 [expr {$y_invn + 0.21}] 1.395 [expr {$y_out2 - 0.415}]
-r m1 1.605 [expr {$y_invn - 0.13}] [expr {$width - 0.50}] [expr {$y_invn + 0.13}]
-via1 [expr {$width - 0.63}] $y_invn
-rm m2 0.56 $y_invn 0.70 $y_out2
-r m1 0.92 [expr {$y_outp1 + 0.42 + 0.205}] 1.17 [expr {$y_out2 - 0.415}]
-r m1 1.605 [expr {$y_invp - 0.13}] [expr {$width - 0.50}] [expr {$y_invp + 0.13}]
-via1 [expr {$width - 0.63}] $y_invp
-
-# stubs that mirror the ends of the two supply jogs, so LEFT and RIGHT see the same rails
-foreach y [list $y_invn $y_invp] {
-    r m1 0.50 [expr {$y - 0.13}] 0.76 [expr {$y + 0.13}]
-    via1 0.63 $y
-}
-
-# output nor pull-ups, SAEB device at VVDD
-pair $outp_top M14 M10 0.85 $y_outp1
-pair $outp_bot M15 M11 0.85 $y_outp2
-r m1 0.705 [expr {$y_outp1 + 0.625}] [expr {$width - 0.705}] [expr {$y_outp1 + 0.855}]
-via1m 0.63 $y_outp1
-rm m2 0.56 $y_ntap2 0.70 $y_invp
+# output nor pull-ups, SAEB gates joined above
+pair $pullup_top M14 M10 0.85 $y_pullup1
+pair $pullup_bot M15 M11 0.85 $y_pullup2
+r m1 0.705 [expr {$y_pullup1 + 0.625}] [expr {$width - 0.705}] [expr {$y_pullup1 + 0.855}]
+via1 $mid [expr {$y_pullup1 + 0.74}] x
+via1m 0.63 $y_pullup1
 via1m 0.63 $y_ntap2
-rm m1 0.955 [expr {$y_outp1 - 0.72}] 1.185 [expr {$y_outp1 - 0.42}]
-rm m1 0.515 [expr {$y_outp1 - 0.72}] 1.185 [expr {$y_outp1 - 0.58}]
-rm m1 0.515 [expr {$y_outp2 + 0.42}] 0.745 [expr {$y_outp1 - 0.58}]
-rm m2 1.00 $y_outp2 1.14 $y_out1
-via1m 1.07 $y_outp2
-rm m1 0.15 [expr {$y_outp2 - 0.985}] 0.995 [expr {$y_outp2 - 0.725}]
-via1m 0.28 [expr {$y_outp2 - 0.855}]
+rm m2 0.56 $y_pullup1 0.70 $y_ntap2
+rm m1 0.955 [expr {$y_pullup1 - 0.72}] 1.185 [expr {$y_pullup1 - 0.42}]
+rm m1 0.515 [expr {$y_pullup1 - 0.72}] 1.185 [expr {$y_pullup1 - 0.58}]
+rm m1 0.515 [expr {$y_pullup2 + 0.42}] 0.745 [expr {$y_pullup1 - 0.58}]
 
-# VVDD rails joined on metal 3
-foreach x {1.05 1.95} {
-    via1 $x $y_ntap
-    via1 $x $y_ntap2
-    via2 $x $y_ntap
-    via2 $x $y_ntap2
-    r m3 [expr {$x - 0.17}] $y_ntap2 [expr {$x + 0.17}] $y_ntap
+# latch node gates of the nor, one poly stripe across the well edge
+foreach x {0.85 2.15} {
+    r poly [expr {$x - 0.075}] [expr {$y_pulldown1 + 0.21}] [expr {$x + 0.075}] [expr {$y_pullup2 - 0.42}]
+    gatecontact $x $y_nor_gate
+}
+rm m1 0.15 [expr {$y_nor_gate - 0.115}] 0.995 [expr {$y_nor_gate + 0.115}]
+via1m 0.28 $y_nor_gate
+
+# output nor pull-downs, SAEB gates joined below
+pair $pulldown_top M16 M12 0.85 $y_pulldown1
+pair $pulldown_bot M17 M13 0.85 $y_pulldown2
+rm m1 0.515 [expr {$y_pulldown2 + 0.21}] 0.745 [expr {$y_pulldown1 - 0.21}]
+rm m1 0.955 [expr {$y_pulldown2 + 0.21}] 1.185 [expr {$y_pulldown1 - 0.21}]
+r m1 0.705 [expr {$y_pulldown2 - 0.60}] [expr {$width - 0.705}] [expr {$y_pulldown2 - 0.37}]
+via1 $mid [expr {$y_pulldown2 - 0.485}] x
+via1m 0.63 $y_pulldown2
+via1m 0.63 $y_ptap2
+rm m2 0.56 $y_ptap2 0.70 $y_pulldown2
+
+# SO and SOB from the pull-up drains down to the pull-downs
+via1m 1.07 $y_pullup2
+via1m 1.07 $y_pulldown1
+rm m2 1.00 $y_pulldown1 1.14 $y_pullup2
+
+# VVDD rails joined on metal 3 at the left, VSS rails at the right
+foreach {x y1 y2} [list 1.12 $y_ntap2 $y_ntap 1.88 $y_ptap2 $y_ptap] {
+    via1 $x $y1
+    via1 $x $y2
+    via2 $x $y1
+    via2 $x $y2
+    r m3 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
 }
 
 # ports
@@ -232,11 +249,11 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name center $layer
     port make $index
 }
-pin BL m2 0.70 -0.04 0.84 0.10 1
-pin BLB m2 [expr {$width - 0.84}] -0.04 [expr {$width - 0.70}] 0.10 2
-pin SAE m1 0 [expr {$y_sae - 0.115}] 0.14 [expr {$y_sae + 0.115}] 3
-pin SO m2 [expr {$width - 1.14}] $y_out2 [expr {$width - 1.00}] $y_out1 4
-pin SOB m2 1.00 $y_out2 1.14 $y_out1 5
+pin BL m2 0.695 0.56 0.835 0.70 1
+pin BLB m2 [expr {$width - 0.835}] 0.56 [expr {$width - 0.695}] 0.70 2
+pin SAE m1 0 [expr {$y_sae - 0.07}] 0.14 [expr {$y_sae + 0.07}] 3
+pin SO m2 [expr {$width - 1.14}] $y_pulldown1 [expr {$width - 1.00}] $y_pullup2 4
+pin SOB m2 1.00 $y_pulldown1 1.14 $y_pullup2 5
 pin VVDD m1 0 [expr {$y_ntap - 0.17}] 0.14 [expr {$y_ntap + 0.17}] 6
 pin VSS m1 0 [expr {$y_ptap - 0.17}] 0.14 [expr {$y_ptap + 0.17}] 7
 
