@@ -2,7 +2,7 @@
 # stage row last; the trim gates and beside each stage row its inverter sit in one strip right of the rows,
 # so that each inverter is next to the rows that its wordline drives, and each stage precharge sits left of
 # its stage row to keep the stage bitline short; the wordlines run on one metal2 track over the strip and
-# the trim bits come from the right on metal3
+# the trim bits come from the right on metal4
 file delete -force replica_column.mag
 cellname create replica_column
 load replica_column
@@ -60,6 +60,11 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.29}] [expr {$x + 0.21}] [expr {$y + 0.29}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 proc label_at {name layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
@@ -97,6 +102,7 @@ for {set stage 0} {$stage < 4} {incr stage} {
     }
 
     # trim rows, the stage wordline dropping onto each gate pad
+    # the trim bits cross the wordline track over its vias, so they run on metal4, where they couple less to it
     set low($stage) {}
     for {set k 0} {$k < 3} {incr k} {
         set row [expr {$first + $k}]
@@ -108,11 +114,14 @@ for {set stage 0} {$stage < 4} {incr stage} {
         set x [expr {$strip + 0.3}]
         via1 $x $y
         via2 $x $y
+        via3 $x $y
         if {$k == 0} {
-            rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$trim0_x + 0.21}] [expr {$y + 0.21}]
+            rect metal4 $x [expr {$y - 0.15}] $trim0_x [expr {$y + 0.15}]
+            via3 $trim0_x $y
             lappend trim_rows(0) $y
         } else {
-            rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$trim1_x + 0.21}] [expr {$y + 0.21}]
+            rect metal4 $x [expr {$y - 0.15}] $trim1_x [expr {$y + 0.15}]
+            via3 $trim1_x $y
             via2 $trim1_x $y
             lappend trim_rows(1) $y
         }

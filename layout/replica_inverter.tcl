@@ -1,6 +1,6 @@
 # stage inverter in the strip beside a stage's last row, with a trim gate mirrored against it on both edges;
 # the nmos, the vss stub and the substrate tap repeat the trim gate's, the vdd stubs that face the trim
-# gate's stubs repeat them too, the two others end 0.045 um past the edge to keep li spacing to its nand
+# gate's stubs repeat them too, the other one ends 0.045 um past the edge to keep li spacing to its nand
 # output, and the pmos outputs sit clear of its stubs
 file delete -force replica_inverter.mag
 cellname create replica_inverter
@@ -26,21 +26,23 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # devices
+# the pmos tops stay level with the trim gate's to keep poly spacing between the gate ends across the
+# edge, so the wider fingers reach down and the input poly and n-well edge move down with them
 device nfet_01v8 pulldown 2.38 0.445 w 0.42 l 0.15
-set fingers {1.50 1.94 2.38 2.82 3.26 3.70}
+set fingers {1.50 1.94 2.38 2.82 3.26}
 set index 0
 foreach x $fingers {
-    device pfet_01v8 pullup_$index $x 1.895 w 0.5 l 0.15
+    device pfet_01v8 pullup_$index $x 1.745 w 0.8 l 0.15
     incr index
 }
 
-# input gate, contact below the first group
+# input gate, contact left of the fingers
 foreach x $fingers {
-    rect poly [expr {$x - 0.075}] 1.065 [expr {$x + 0.075}] 1.7
+    rect poly [expr {$x - 0.075}] 1.12 [expr {$x + 0.075}] 1.7
 }
-rect poly 0.435 1.065 3.775 1.335
-rect poly 2.305 0.6 2.455 1.335
-rect poly 0.525 0.6 0.675 1.335
+rect poly 0.435 1.12 3.335 1.27
+rect poly 2.305 0.6 2.455 1.27
+rect poly 0.525 0.6 0.675 1.27
 rect poly 0.435 0.285 0.765 0.615
 rect pc 0.515 0.365 0.685 0.535
 rect li 0.435 0.365 0.765 0.535
@@ -57,7 +59,7 @@ rect metal1 1.555 1.78 3.625 2.01
 # supplies and taps
 rect li 2.075 -0.085 2.245 0.5
 rect mcon 2.075 -0.085 2.245 0.085
-foreach {x top} {1.28 2.425 2.16 2.465 3.04 2.465 3.92 2.425} {
+foreach {x top} {1.28 2.425 2.16 2.465 3.04 2.465} {
     rect li [expr {$x - 0.085}] 1.8 [expr {$x + 0.085}] $top
     rect mcon [expr {$x - 0.085}] [expr {$top - 0.17}] [expr {$x + 0.085}] $top
 }
@@ -65,7 +67,7 @@ rect psd 3.015 -0.205 3.425 0.205
 rect psc 3.135 -0.085 3.305 0.085
 rect li 3.135 -0.165 3.305 0.165
 rect mcon 3.135 -0.085 3.305 0.085
-rect nwell 0 1.335 5.1 2.65
+rect nwell 0 1.165 5.1 2.65
 rect nsd 4.5 1.725 4.91 2.145
 rect nsc 4.62 1.85 4.79 2.02
 rect li 4.62 1.77 4.79 2.10

@@ -8,7 +8,7 @@ The drawn core of the MDRBD timing chain is two Magic blocks, replica_column and
 | --- | --- | --- |
 | replica_row | 3.0 x 2.38 pitch | access, pull-down and gated-off pull-up devices of the 6T cell, substrate tap, n-well tap |
 | replica_trim_gate | 4.06 x 2.38 | NAND2 and inverter on the row's rails and well, stage wordline pad for a via from above |
-| replica_inverter | 5.1 x 2.38 | stage inverter, nmos 0.42 um, pmos as six 0.5 um fingers |
+| replica_inverter | 5.1 x 2.38 | stage inverter, nmos 0.42 um, pmos 4.0 um as five 0.8 um fingers |
 | replica_precharge | 2.18 x 2.38 | precharge pmos as two 0.42 um fingers, no VSS rail |
 | sae_driver | 6.72 x 4.86 | two inverters on VVDD in a well of their own, see below |
 | precharge | 3.0 x 3.1 | two 0.84 um precharge pmos sharing VVDD, 0.42 um equaliser on its own diffusion, n-well tap |
@@ -18,7 +18,7 @@ The drawn core of the MDRBD timing chain is two Magic blocks, replica_column and
 
 The replica row reaches 3.0 um along the wordline, the floorplan's figure, and 2.38 um along the bitline against the floorplan's 2.0 um. The height is set by the 0.84 um pull-downs, the n-well spacing of 0.34 um to n-diffusion plus the generator's 0.31 um well overlap below the pull-ups, and the 0.19 um and 0.235 um spacings of the gate contacts to n- and p-diffusion. The array's wire estimates should therefore use 2.38 um a row. Rows are mirrored on every other row, so the VSS rail and substrate tap are shared at even row edges and the VDD rail and n-well at odd row edges.
 
-The stage inverter is mirrored against a trim gate at both of its row edges. Its nmos, VSS stub and substrate tap repeat those of the trim gate, the VDD stubs that face the trim gate's stubs repeat them too, and the two other stubs end 0.045 um past the row edge, which keeps 0.17 um of local interconnect to the trim gate's NAND output. The pmos outputs sit at least 0.27 um from the trim gate's VDD stubs, which splits the pmos into two fingers and four. The output bar on metal1 spans only the three shared pmos drains.
+The stage inverter is mirrored against a trim gate at both of its row edges. Its nmos, VSS stub and substrate tap repeat those of the trim gate, the two VDD stubs that face the trim gate's stubs repeat them too, and the third stub ends 0.045 um past the row edge, which keeps 0.17 um of local interconnect to the trim gate's NAND output. The pmos drains sit at least 0.27 um from the trim gate's VDD stubs. The pmos diffusion ends 0.235 um below the row edge, level with the trim gate's pmos, because the gate ends of both cells must keep the poly spacing of 0.21 um across the edge. The 0.8 um fingers therefore reach down to 1.345 um, and the input poly that joins the six gates is a 0.15 um line just below them, with the n-well edge at 1.165 um. The five fingers have two shared drains and one at the end of the diffusion, and the output bar on metal1 spans only these three drains.
 
 The SAE driver keeps the schematic's sizes as fingers, which LVS merges.
 
@@ -39,59 +39,59 @@ The rows occupy x = 0 to 3.0 um, row 0 at the bottom. BL and BLB run on metal2 a
 
 Every stage wordline runs on one metal2 track at x = 4.6 um over the strip. It drops by a via onto the gate pad of each trim gate of its stage and reaches the stage row on metal1. Beside the inverter this metal1 runs 0.16 um higher than the row's wordline, so it passes above the inverter's input poly rather than over it. The inverter output leaves its metal1 bar on metal2 at x = 5.02 um and steps over onto the track 0.9 um from the stage edge, above the end of the previous wordline. The fourth inverter's output runs straight up at x = 5.02 um into the SAE driver, which sits 0.5 um above row 15 with its own VVDD rail and n-well. No other track runs beside a stage wordline.
 
-Each stage bitline joins BL and BLB on a 0.3 um metal3 strap across its stage row, 0.45 um from the row's VSS edge, which runs from the precharge drain on the left to the inverter input at x = 3.9 um. The trim bits leave each trim gate by a via stack and run right on metal3 to TRIM1 on metal2 at x = 10.4 um and TRIM0 on metal3 at x = 11.15 um. RPRE_N runs on metal2 at x = -1.65 um, left of the precharges, and the VSS and VDD straps at x = 11.6 and 12.0 um. The VDD rails and n-well bands of the odd row edges reach left over the precharges.
+Each stage bitline joins BL and BLB on a 0.3 um metal3 strap across its stage row, 0.45 um from the row's VSS edge, which runs from the precharge drain on the left to the inverter input at x = 3.9 um. The trim bits leave each trim gate by a via stack and run right on metal4, crossing the wordline track, to TRIM1 on metal2 at x = 10.4 um and TRIM0 on metal3 at x = 11.15 um. RPRE_N runs on metal2 at x = -1.65 um, left of the precharges, and the VSS and VDD straps at x = 11.6 and 12.0 um. The VDD rails and n-well bands of the odd row edges reach left over the precharges.
 
 The reference uses the same rows, pitch and strip. BL of all 16 rows is joined into RBL, BLB is tied to the VSS rail at every even row edge, and the wordlines of rows 1 to 15 are tied to VSS at the rows' edge. Its inverter, precharge, bitline strap and SAE driver are placed exactly as for the column's fourth stage, beside and above row 15, so the trip node is as short as WL5.
 
 ## Checks
 
-The configuration signoff/replica_chain.toml lists the five leaves with their layouts as well as the two blocks and the three drawn periphery cells, so each cell is checked for DRC and LVS on its own, and every cell that the replica_chain bench uses is simulated from its extracted netlist. The run of `signoff run signoff/replica_chain.toml -j 2 --out build/work/replica3/run` gave:
+The configuration signoff/replica_chain.toml lists the five leaves with their layouts as well as the two blocks and the three drawn periphery cells, so each cell is checked for DRC and LVS on its own, and every cell that the replica_chain bench uses is simulated from its extracted netlist. The run of `signoff run signoff/replica_chain.toml -j 2 --out build/work/replica4/run` gave:
 
 | Check | Result |
 | --- | --- |
 | drc | 10 of 10 layouts clean (kit KLayout deck and Magic's full rules) |
 | lvs | 10 of 10 match |
 | pex | 10 of 10 extracted |
-| spec, wl_to_sae | missed at ss_cold on the extracted netlist, see below |
+| spec, wl_to_sae | met at every corner on the extracted netlist, see below |
+
+The verdict was SIGNOFF PASS.
 
 ## Extracted wiring capacitance
 
-Wiring capacitance is the sum of the capacitors that Magic extracts on the net. The present figures are from build/work/replica3/extracted, written by `signoff extract` from the layouts of the final run. The earlier columns are from build/work/replica2/run (the floorplan before this one, with the former SAE driver) and build/work/replica/extracted (the first floorplan).
+Wiring capacitance is the sum of the capacitors that Magic extracts on the net. The present figures are from build/work/replica4/extracted, written by `signoff extract` from the layouts of the final run. The earlier columns are from build/work/replica2/run (the second floorplan, with the former SAE driver) and build/work/replica3/extracted (the 3.0 um stage pmos as six 0.5 um fingers, trim bits on metal3).
 
-| Net | First floorplan (fF) | Second floorplan (fF) | Now (fF) |
+| Net | Second floorplan (fF) | 3.0 um pmos (fF) | Now (fF) |
 | --- | --- | --- | --- |
-| RWL | 6.12 | 3.69 | 3.66 |
-| WL2 | 10.07 | 5.23 | 5.00 |
-| WL3 | 9.99 | 5.23 | 5.00 |
-| WL4 | 9.92 | 5.20 | 4.98 |
-| WL5 | 4.24 | 1.99 | 2.08 |
-| RBL1 | 5.99 | 6.37 | 5.75 |
-| RBL2 | 6.14 | 6.45 | 5.85 |
-| RBL3 | 6.19 | 6.45 | 5.85 |
-| RBL4 | 6.06 | 6.24 | 5.71 |
-| Reference RBL | 9.78 | 10.25 | 9.75 |
-| Reference TRIP | 6.91 | 1.87 | 2.00 |
-| SAE | 1.04 | 1.05 | 2.46 |
+| RWL | 3.69 | 3.66 | 3.54 |
+| WL2 | 5.23 | 5.00 | 4.93 |
+| WL3 | 5.23 | 5.00 | 4.93 |
+| WL4 | 5.20 | 4.98 | 4.91 |
+| WL5 | 1.99 | 2.08 | 2.15 |
+| RBL1 | 6.37 | 5.75 | 5.50 |
+| RBL2 | 6.45 | 5.85 | 5.59 |
+| RBL3 | 6.45 | 5.85 | 5.59 |
+| RBL4 | 6.24 | 5.71 | 5.46 |
+| Reference RBL | 10.25 | 9.75 | 9.51 |
+| Reference TRIP | 1.87 | 2.00 | 2.07 |
+| SAE | 1.05 | 2.46 | 2.46 |
 
-About 2.9 fF of each stage wordline lies inside the leaves: 0.90 fF in the replica row, 0.39 fF in each trim gate and 0.84 fF on the inverter's output. About 4.9 fF of each stage bitline does too: 0.90 fF of bitline in each of the four rows, 1.19 fF on the inverter's input (the poly that joins the seven gates) and 0.17 fF on the precharge drain. The column adds about 2.1 fF to a stage wordline and 0.9 fF to a stage bitline. The periphery dummies add 0.57 fF (precharge), 0.76 fF (write driver) and 0.50 fF (sense amplifier) of wiring to each stage bitline through their BL pins. The SAE driver carries 0.68 fF on IN, 2.51 fF on its internal node and 2.44 fF on SAE, almost all of it on the local interconnect and the metal1 bar of the output drains.
+About 3.0 fF of each stage wordline lies inside the leaves: 0.90 fF in the replica row, 0.39 fF in each trim gate and 0.91 fF on the inverter's output. About 4.7 fF of each stage bitline does too: 0.90 fF of bitline in each of the four rows, 0.96 fF on the inverter's input (the poly that joins the six gates) and 0.17 fF on the precharge drain. The column adds about 2.0 fF to a stage wordline and 0.9 fF to a stage bitline. The periphery dummies add 0.57 fF (precharge), 0.76 fF (write driver) and 0.50 fF (sense amplifier) of wiring to each stage bitline through their BL pins. The SAE driver carries 0.68 fF on IN, 2.51 fF on its internal node and 2.44 fF on SAE, almost all of it on the local interconnect and the metal1 bar of the output drains.
 
-A stage bitline still couples 0.46 fF to its own wordline and 0.22 fF to the next, which the falling bitline meets as a rising edge on the other plate, and 0.34 fF to RPRE_N, mostly where the metal3 step to the precharge drain crosses the precharge's gate.
+A stage bitline still couples 0.45 fF to its own wordline and 0.19 fF to the next, which the falling bitline meets as a rising edge on the other plate, and 0.34 fF to RPRE_N, mostly where the metal3 step to the precharge drain crosses the precharge's gate. A stage wordline couples 0.45 fF to the trim bits, about 0.17 fF of it inside the three trim gates and the rest where the metal4 trim runs cross the wordline track.
 
 ## WL to SAE
 
-Every figure below is the replica_chain bench at the default code. "Extracted" means that every cell of the bench was simulated from its extracted netlist.
+Every figure below is the replica_chain bench at the default code, with every cell of the bench simulated from its extracted netlist.
 
-| Corner | Second floorplan, write driver on the schematic (ns) | New SAE driver and drawn write driver (ns) | Now, extracted (ns) |
+| Corner | 3.0 um pmos (ns) | 4.0 um pmos as eight fingers (ns) | Now (ns) |
 | --- | --- | --- | --- |
-| tt | 0.837 | 0.753 | 0.726 |
-| ss_cold | 1.637 | 1.493 | 1.440 |
-| ff_hot | 0.623 | 0.546 | 0.524 |
+| tt | 0.726 | 0.714 | 0.693 |
+| ss_cold | 1.440 | 1.415 | 1.365 |
+| ff_hot | 0.524 | 0.515 | 0.506 |
 
-The first column is build/work/replica2/run, where write_driver had no layout and signoff reported the row as missed on the schematic. The second is build/work/replica3/run1, the first run in which every cell was extracted, with the new SAE driver and the write driver in the second floorplan. The third is build/work/replica3/run, with the precharge left of the rows, the stepped stage row wordline and the shorter inverter output bar, and with the sense amplifier whose SAE input now carries 1.37 fF of wiring instead of 4.3 fF.
+The first column is build/work/replica3/run, with the 3.0 um stage pmos. The second is build/work/replica4/run1, the 4.0 um pmos drawn as eight 0.5 um fingers in a cell 5.98 um wide. The third is build/work/replica4/run, the final layout, with five 0.8 um fingers and the trim bits on metal4. The three runs simulate the same netlists of every other cell, including the sense amplifier whose SAE input carries 1.37 fF of wiring. The row of 1.4 ns is met at ss_cold by 35 ps.
 
-At ss_cold in build/work/replica3/run the four stages take 409, 291, 290 and 275 ps and the SAE driver with its load 174 ps. Of the 53 ps gained over build/work/replica3/run1, about 27 ps come from the stage wiring cut here and 28 ps from the sense amplifier's lighter SAE input. The row of 1.4 ns is missed at ss_cold by 40 ps, which is about 1 fF more off every stage bitline and wordline at the sensitivities below. What is left in the leaves is mostly the rows' own bitline and wordline, which replicate the array's and are not cut. The stage inverter's input poly (1.19 fF) and the SAE driver's IN and internal node are the next candidates.
-
-At ss_cold in build/work/replica3/run1 the four stages took 417, 297, 297 and 281 ps and the SAE driver with its load 202 ps, against 386 ps with the former driver. The write driver's 0.76 fF on each stage bitline cost about 8 ps a stage over the schematic write driver. A sensitivity run on a copy of that run's deck gave, at ss_cold, 39 ps for 1 fF more on every stage bitline, 35 ps for 1 fF more on every stage wordline and WL5, and 5.6 ps for 10 fF more on SAE, so the chain is now set by the stage bitlines and wordlines and hardly by the SAE load.
+At ss_cold in build/work/replica4/run the four stages take 397, 271, 270 and 259 ps and the SAE driver with its load 168 ps, against 409, 291, 290, 275 and 174 ps in build/work/replica3/run. A sensitivity run on a copy of the deck of build/work/replica3/run1 gave, at ss_cold, 39 ps for 1 fF more on every stage bitline, 35 ps for 1 fF more on every stage wordline and WL5, and 5.6 ps for 10 fF more on SAE, so the chain is set by the stage bitlines and wordlines and hardly by the SAE load. What is left in the leaves is mostly the rows' own bitline and wordline, which replicate the array's and are not cut. The stage bitline's coupling to RPRE_N and the SAE driver's IN and internal node are the next candidates.
 
 ## Failures met while drawing
 
@@ -116,3 +116,9 @@ Drawing the write driver put 0.76 fF of wiring on each stage bitline, which the 
 The metal1 from the stage wordline track to the stage row crossed the top of the inverter's input poly, on the node that falls as that wordline rises. It now runs 0.16 um higher, clear of the poly and 0.155 um below the inverter's output bar.
 
 In the first cut of the write driver the contact of the cross-coupled gate sat 0.19 um from the pmos diffusion, where p-diffusion needs 0.235 um, and the n-well taps sat 0.15 um and 0.04 um inside the cell edge, where the well must overlap them by 0.18 um. The contact was moved up and right, and both taps were moved to the left edge, 0.18 um in.
+
+The stage pmos of 4.0 um drawn as eight 0.5 um fingers widened the inverter to 5.98 um and added 0.24 fF to each stage bitline, 0.25 fF of wiring and a fourth drain to each stage wordline, which took the chain to 1.415 ns at ss_cold. The pmos is now five fingers of 0.8 um that reach down towards the nmos, the input poly is a 0.15 um line below them, and the cell keeps its width of 5.1 um. This cut the inverter's input from 1.42 fF to 0.96 fF and its output wiring from 1.09 fF to 0.91 fF, at the cost of the drain at the end of the diffusion.
+
+Six fingers of 0.66 um and 0.67 um, which also give 4.0 um in the cell's height, put a 0.01 um step into the diffusion of a shared drain. Magic's poly.4 rule flags the step next to a gate and its poly.7 rule anywhere within 0.25 um of one, so every finger now has the same width.
+
+The metal3 trim runs crossed the wordline track right over its vias to the trim gates, which coupled each stage wordline 0.60 fF to the static trim bits. The runs are now on metal4, which cuts that to 0.45 fF. The metal3 landing pads of the new via stacks were under the minimum area of 0.24 um2 and are lengthened to 0.58 um along the track.
