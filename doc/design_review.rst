@@ -81,3 +81,60 @@ stands in ``signoff/pending``.
      - major
      - EN sampled at 1 before the headers turn off keeps them on, clears SLEEP and raises READY at that edge.
      - ``tests/rtl/wake_sequencer_tb.sv`` with EN low for one, two and three sampled edges, run by pytest.
+   * - 11
+     - SAE fired about 1.9 ns after the bitline had reached the rail at ss_cold, because a capacitor unit of
+       about 23.5 fF was over half of each stage bitline.
+     - major
+     - The capacitor units are gone from every replica bitline. The stage inverter (4.0/0.15 over 0.42/0.15)
+       has its DC trip at 0.74 V at ss_cold and sits beside the rows its wordline drives. With the drawn core
+       extracted, WL to SAE is 1.365 ns at ss_cold against 1.4 ns and the sigma ratio is 0.413 over 40
+       samples. Full swing at SAE remains a property of the design.
+     - ``mc`` printing ``low_at_sae_v`` and the signed splits; ``replica_chain`` printing each stage's time,
+       held to 1.4 ns by the row of ``signoff/replica_chain.toml``; the 300-sample ``make mc-300``.
+   * - 12
+     - No bench wrote or read rows 6 to 9, so a dead row or a row gate on the wrong predecode line there gave
+       no bit error.
+     - major
+     - ``rw`` writes and reads all 16 rows in both passes on a 15 ns cycle. ``wake`` writes and reads rows 0, 5,
+       10 and 15, one on each line of both predecoders. The project's row ``unaddressed_wordline`` holds the
+       highest unaddressed wordline to 0.15 V.
+     - ``rw`` at every corner, held to ``bit_errors`` and ``unaddressed_wordline``; ``wake`` at every corner.
+   * - 13
+     - ``mc`` took abs(BL - BLB) at SAE and read one polarity only, so a flipped cell or the wrong side falling
+       passed.
+     - moderate
+     - ``mc`` reads a stored 1 and a stored 0 on two columns of the addressed wordline and prints the smaller
+       signed split in the expected direction, and a read-error count held at 0 by the project's row
+       ``mc_read_errors``.
+     - ``mc`` in CI (40 samples at ss_cold).
+   * - 14
+     - The reference's periphery dummy put both sides of a write driver and a sense amplifier on its bitline,
+       so their cross-coupled PMOS fed current into it (164 mV floor at ss_cold, 531 mV at ff_hot).
+     - moderate
+     - Two one-sided dummies with the far side and the supply on VDD, as on each chain stage.
+     - ``mc`` printing ``reference_min_v`` (0.9 mV or less over 40 samples at ss_cold, drawn core
+       extracted).
+   * - 15
+     - An extracted chain against a schematic reference would compare two kinds of netlist.
+     - moderate
+     - The reference is drawn from the same replica row, precharge, inverter and SAE driver layouts as the
+       column and extracted with it (``signoff/replica_chain.toml``).
+     - ``mc`` before and after extraction, both recorded in ``doc/notes/studies.md``.
+   * - 16
+     - SAE to Q took 1.58 ns at ss_cold, through a ratioed set stack fighting a long-channel keeper.
+     - moderate
+     - The output latch is unratioed static CMOS, and SAE to Q is 0.31 to 0.66 ns over the five corners on
+       the ``output_path`` bench.
+     - ``rw`` printing ``sae_to_q_ns`` at every corner; the design bench ``output_path``.
+   * - 17
+     - Eight read-path schematics and five symbols were typed out by scripts, so an edit made in xschem was
+       overwritten or failed the generated-file check.
+     - minor
+     - The schematics and symbols are the edited sources, and the two scripts are gone.
+     - ``make check-generated`` names no cell; ``make netlists`` netlists every cell in the build.
+   * - 18
+     - The capacitance split behind the bitline term and the fs_hot write check had no committed bench.
+     - minor
+     - Both are design benches of ``signoff/sram.toml`` that no row reads: ``replica_caps`` and
+       ``write_check``.
+     - ``signoff sim signoff/sram.toml replica_caps write_check``, recorded in ``doc/notes/studies.md``.
