@@ -98,7 +98,8 @@ mc-300: all
 	signoff sim signoff/sram.toml mc --corner ss_cold --samples 300 --out $(STUDIES)/mc-300
 
 share: all
-	signoff sim benches/studies.toml replica_share --corner ss_cold --out $(STUDIES)/share
+	signoff sim benches/studies.toml replica_share --schematic --corner ss_cold --out $(STUDIES)/share
+	signoff sim signoff/sram.toml mc --schematic --corner ss_cold --out $(STUDIES)/mc-schematic
 
 crossings: all
 	signoff sim benches/studies.toml snm write_check --corner sf_hot,sf_hot_high --out $(STUDIES)/crossings-sf

@@ -19,3 +19,5 @@ The reference's periphery dummy had both sides of a write driver and a sense amp
 ## Rows-only mismatch
 
 The first rows-only deck overrode mismatch_factor at the top level, and its sigma came out equal to the full run to seven digits. signoff restates the kit's mismatch parameters after the deck, so a top-level override is lost. The deck now puts the whole bench in a subcircuit with its own mismatch_factor of 0 and each replica row in one with 1, which nested parameters do honour.
+
+A later rows-only run gave a larger sigma than the all-device schematic run it was compared with, because the renamed replica levels still took the drawn dummies and sense amplifiers from their layouts. Both runs of the comparison now use `--schematic`, so they simulate the same netlist and differ only in which devices vary.
