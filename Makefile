@@ -5,6 +5,8 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# each whole-macro run holds about 3.1 GB, so at most six run at once on a 24 GB machine
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -72,7 +74,7 @@ pytest: all
 signoff: all
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
 
