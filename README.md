@@ -35,27 +35,29 @@ root of 2M against a single replica bitline.
 
 ## Results
 
-The table is spec/table.md of the CI run of 2026-12-23 (`bash .ci/run` in a clean clone of commit 1546326, which
-ran `signoff run signoff/sram.toml`). Every figure is from the schematic netlists with estimated wire loads. The
-replica chain and the sense amplifier are not drawn yet, so no figure is from an extracted layout, although two
-rows of the specification ask for the extracted core. The verdict was SIGNOFF OPEN, with the model, logic and flow
-rows listed in signoff/pending.
+The table is build/signoff/sram/spec/table.md of the closing CI run (`bash .ci/run` in a clean clone of commit
+2b2bd71 with an empty HOME, which ran `signoff run` on every configuration in 23.5 minutes of wall time). The
+replica column, the reference replica bitline, the sense amplifiers, the column precharges and the write drivers are
+simulated from their extracted layouts, and every other cell from its schematic with estimated wire loads. signoff
+prints such rows as "on the schematic" because not every cell of the macro is drawn. The verdict of signoff/sram.toml
+was SIGNOFF OPEN, with the model, logic and flow rows listed in signoff/pending. signoff/replica_chain.toml and
+signoff/sense_amp.toml, the configurations of the drawn blocks, gave SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors on checkerboard and inverse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access time, clock to valid data, extracted core | at most 8 | 4.8624 | ns | ss_cold | 1.747 | 4.8624 | met on the schematic |
-| Read access time, stretch, extracted core | at most 5 | 4.8624 | ns | ss_cold | 1.747 | 4.8624 | met on the schematic (stretch) |
-| SAE delay sigma, four-stage dual replica bitline | no limit | 0.076732 | ns | ss_cold, sigma of 40 samples | 0.076732 | 0.076732 | measured on the schematic (stretch) |
-| SAE delay sigma, single replica bitline of equal rows (reference) | no limit | 0.17388 | ns | ss_cold, sigma of 40 samples | 0.17388 | 0.17388 | measured on the schematic (stretch) |
-| Smallest bitline differential at SAE firing across the mismatch run | at least 100 | 1507.3 | mV | ss_cold sample 28 | 1507.3 | 1509.1 | met on the schematic |
+| Read access time, clock to valid data, extracted core | at most 8 | 2.8189 | ns | ss_cold | 1.1863 | 2.8189 | met on the schematic |
+| Read access time, stretch, extracted core | at most 5 | 2.8189 | ns | ss_cold | 1.1863 | 2.8189 | met on the schematic (stretch) |
+| SAE delay sigma, four-stage dual replica bitline | no limit | 0.03684 | ns | ss_cold, sigma of 40 samples | 0.03684 | 0.03684 | measured on the schematic (stretch) |
+| SAE delay sigma, single replica bitline of equal rows (reference) | no limit | 0.089227 | ns | ss_cold, sigma of 40 samples | 0.089227 | 0.089227 | measured on the schematic (stretch) |
+| Smallest bitline differential at SAE firing across the mismatch run | at least 100 | 1490.6 | mV | ss_cold sample 14 | 1490.6 | 1501.4 | met on the schematic |
 | Read static noise margin, no mismatch, schematic | at least 120 | 303.05 | mV | sf_cold | 303.05 | 413.37 | met on the schematic |
-| Wake-up from enable to first correct read, 20 MHz clock | at most 250 | 202.79 | ns | ss_cold | 199.72 | 202.79 | met on the schematic |
+| Wake-up from enable to first correct read, 20 MHz clock | at most 250 | 200.79 | ns | ss_cold | 199.14 | 200.79 | met on the schematic |
 | Retained bits read wrong after sleep and wake-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current, 20 MHz, alternating read and write | at most 200 | 75.927 | uA | tt | 75.927 | 75.927 | met on the schematic |
-| Sleep supply current | at most 5 | 3.1967 | uA | ff_hot | 3.1967 | 3.1967 | met on the schematic |
-| Sense amplifier offset sigma | at most 10 | 8.1832 | mV | tt, sigma of 40 samples | 8.1832 | 8.1832 | met on the schematic (stretch) |
+| Supply current, 20 MHz, alternating read and write | at most 200 | 85.758 | uA | tt | 85.758 | 85.758 | met on the schematic |
+| Sleep supply current | at most 5 | 2.3886 | uA | ff_hot | 2.3886 | 2.3886 | met on the schematic |
+| Sense amplifier offset sigma | at most 10 | 8.6475 | mV | tt, sigma of 40 samples | 8.6475 | 8.6475 | met on the schematic (stretch) |
 | Real-number model against the transistors, read access time | at most 10 |  | % |  |  |  | not measured |
 | Self-checking bench of the wake-up sequencer and the macro model | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -64,25 +66,38 @@ rows listed in signoff/pending.
 | Hold slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Highest unaddressed wordline during an access, 10% of the lowest supply | at most 0.15 | 0.0063 | V | ff_hot | 0.0026 | 0.0063 | met on the schematic |
+| Wrong reads of a stored 1 and a stored 0 across the mismatch run | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
 
-The SAE sigma ratio (goal at most 0.7) is 0.441. The access time splits as below, worst over the reads that toggle
-every bit, from the same run.
+The SAE sigma ratio (goal at most 0.7, budget 0.55 at 40 samples) is 0.413. The access time splits as below, worst
+over the reads that toggle every bit, from the same run.
 
 | Corner | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Highest unaddressed WL (V) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 2.38 | 0.49 | 1.21 | 0.69 | 0.005 |
-| ss_cold | 4.86 | 0.86 | 2.42 | 1.58 | 0.003 |
-| ff_hot | 1.75 | 0.40 | 0.84 | 0.51 | 0.007 |
-| sf_cold | 3.85 | 0.79 | 1.60 | 1.47 | 0.003 |
-| fs_hot | 3.64 | 0.72 | 1.88 | 1.04 | 0.004 |
+| tt | 1.54 | 0.49 | 0.70 | 0.35 | 0.005 |
+| ss_cold | 2.82 | 0.87 | 1.34 | 0.62 | 0.003 |
+| ff_hot | 1.19 | 0.40 | 0.53 | 0.26 | 0.006 |
+| sf_cold | 2.35 | 0.79 | 0.99 | 0.57 | 0.003 |
+| fs_hot | 2.25 | 0.72 | 1.08 | 0.47 | 0.005 |
+
+| Drawn block | Configuration | Row | Worst (extracted) | Verdict |
+| --- | --- | --- | --- | --- |
+| replica_column, replica_reference and their leaves, precharge, write_driver, sense_amp | signoff/replica_chain.toml | RWL to SAE at most 1.4 ns | 1.365 ns at ss_cold | SIGNOFF PASS |
+| sense_amp | signoff/sense_amp.toml | offset sigma at most 10 mV, 40 samples | 8.67 mV at ff_hot | SIGNOFF PASS |
 
 ![read access at tt](doc/read_tt.png) ![read butterfly at tt](doc/butterfly_tt.png)
 
-The two plots were drawn by doc/plots.py from the tt waveforms of the same CI run (schematic); `make plots` draws them anew.
+The two plots were drawn by doc/plots.py from the tt waveforms of the same CI run; `make plots` draws them anew. The
+layout views below were drawn by doc/layout_png.py (`make layout-plots`) from the GDS of signoff's extraction.
+
+![sense amplifier](doc/layout_sense_amp.png) ![replica column](doc/layout_replica_column.png) ![reference replica bitline](doc/layout_replica_reference.png)
+
+Runs outside CI (the 300-sample mismatch run, the rows-only share, the range crossings, the capacitance split and
+the write check) are recorded in doc/notes/studies.md.
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under
+The project needs ngspice, xschem, Magic, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130 PDK under
 `PDK_ROOT` (sky130A) and `signoff`, the sign-off command installed on the design machines. `signoff run` ends with
 one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
@@ -91,16 +106,21 @@ one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means th
 | --- | --- |
 | `make sim` | netlists the leaf cells, synthesises the sequencer, and runs the whole macro at the typical corner, printing its bit errors and access time |
 | `make test` | what CI runs: checks the generated files, runs pytest, and runs `signoff run` on every configuration in `signoff/` |
+| `make layouts` | draws the drawn blocks in Magic from `layout/*.tcl` into `build/layout/` |
+| `make mc-300`, `make share`, `make crossings` | the runs outside CI recorded in `doc/notes/studies.md` |
+| `make plots`, `make layout-plots` | the README's curves (matplotlib is needed here only) and layout views |
 
 ## Layout of the sources
 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | leaf cells, xschem schematics and symbols, edited in xschem |
-| `spice/` | hand-written SPICE levels above the leaves (`io_column`, `replica_chain`, `row_decoder`, `sram16x16`); `array.spice` is generated by `make_array.py` |
+| `spice/` | hand-written SPICE levels above the leaves (`io_column`, `replica_column` and `replica_reference`, which are also the schematics of the drawn cores, `replica_chain`, `replica_single`, `sram16x16`); `array.spice` and `row_decoder.spice` are generated by `make_array.py` and `make_row_decoder.py` |
 | `rtl/` | the wake sequencer in SystemVerilog |
 | `flow/` | the Yosys script and the netlister that turns the synthesised sequencer into kit cells for ngspice |
-| `benches/` | ngspice decks; the PWL stimulus of the whole-macro benches is generated by `make_sequences.py` |
+| `benches/` | ngspice decks; generated by the scripts beside them are the PWL stimulus of the whole-macro benches (`make_sequences.py`), the offset staircase, the decoder stimulus and the rows-only mismatch deck `replica_share.sp`; `studies.toml` is the configuration of the runs outside CI |
+| `layout/` | one Magic script for each drawn block, with the build order of its subcells in `*.mk` |
 | `sram16x16/` | Python measurement: bit errors, access time and its parts, wake-up time, SNM |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the datasheet and design notes |
+| `signoff/` | the sign-off configurations (`sram.toml` for the macro, `replica_chain.toml` and `sense_amp.toml` for the drawn blocks), the locked limits and the pending list |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
+| `doc/` | the design review table, design notes, and the plots with the scripts that draw them |
