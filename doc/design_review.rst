@@ -123,8 +123,8 @@ stands in ``signoff/pending``.
    * - 16
      - SAE to Q took 1.58 ns at ss_cold, through a ratioed set stack fighting a long-channel keeper.
      - moderate
-     - The output latch is unratioed static CMOS, and SAE to Q is 0.31 to 0.66 ns over the five corners on
-       the ``output_path`` bench.
+     - The output latch is unratioed static CMOS. SAE to Q is 0.31 to 0.66 ns over the five corners on the
+       ``output_path`` bench (schematic), and 0.26 to 0.62 ns in ``rw`` with the drawn core extracted.
      - ``rw`` printing ``sae_to_q_ns`` at every corner; the design bench ``output_path``.
    * - 17
      - Eight read-path schematics and five symbols were typed out by scripts, so an edit made in xschem was
