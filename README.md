@@ -36,7 +36,7 @@ root of 2M against a single replica bitline.
 ## Results
 
 The table is build/signoff/sram/spec/table.md of the closing CI run (`bash .ci/run` in a clean clone of commit
-2b2bd71 with an empty HOME, which ran `signoff run` on every configuration in 23.5 minutes of wall time). The
+60822ee with an empty HOME, which ran `signoff run` on every configuration in 28.9 minutes of wall time). The
 replica column, the reference replica bitline, the sense amplifiers, the column precharges and the write drivers are
 simulated from their extracted layouts, and every other cell from its schematic with estimated wire loads. signoff
 prints such rows as "on the schematic" because not every cell of the macro is drawn. The verdict of signoff/sram.toml
@@ -47,15 +47,15 @@ signoff/sense_amp.toml, the configurations of the drawn blocks, gave SIGNOFF PAS
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors on checkerboard and inverse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access time, clock to valid data, extracted core | at most 8 | 2.8189 | ns | ss_cold | 1.1863 | 2.8189 | met on the schematic |
-| Read access time, stretch, extracted core | at most 5 | 2.8189 | ns | ss_cold | 1.1863 | 2.8189 | met on the schematic (stretch) |
+| Read access time, clock to valid data, extracted core | at most 8 | 2.8202 | ns | ss_cold | 1.171 | 2.8202 | met on the schematic |
+| Read access time, stretch, extracted core | at most 5 | 2.8202 | ns | ss_cold | 1.171 | 2.8202 | met on the schematic (stretch) |
 | SAE delay sigma, four-stage dual replica bitline | no limit | 0.03684 | ns | ss_cold, sigma of 40 samples | 0.03684 | 0.03684 | measured on the schematic (stretch) |
 | SAE delay sigma, single replica bitline of equal rows (reference) | no limit | 0.089227 | ns | ss_cold, sigma of 40 samples | 0.089227 | 0.089227 | measured on the schematic (stretch) |
 | Smallest bitline differential at SAE firing across the mismatch run | at least 100 | 1490.6 | mV | ss_cold sample 14 | 1490.6 | 1501.4 | met on the schematic |
 | Read static noise margin, no mismatch, schematic | at least 120 | 303.05 | mV | sf_cold | 303.05 | 413.37 | met on the schematic |
-| Wake-up from enable to first correct read, 20 MHz clock | at most 250 | 200.79 | ns | ss_cold | 199.14 | 200.79 | met on the schematic |
+| Wake-up from enable to first correct read, 20 MHz clock | at most 250 | 200.78 | ns | ss_cold | 199.15 | 200.78 | met on the schematic |
 | Retained bits read wrong after sleep and wake-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current, 20 MHz, alternating read and write | at most 200 | 85.758 | uA | tt | 85.758 | 85.758 | met on the schematic |
+| Supply current, 20 MHz, alternating read and write | at most 200 | 85.855 | uA | tt | 85.855 | 85.855 | met on the schematic |
 | Sleep supply current | at most 5 | 2.3886 | uA | ff_hot | 2.3886 | 2.3886 | met on the schematic |
 | Sense amplifier offset sigma | at most 10 | 8.6475 | mV | tt, sigma of 40 samples | 8.6475 | 8.6475 | met on the schematic (stretch) |
 | Real-number model against the transistors, read access time | at most 10 |  | % |  |  |  | not measured |
@@ -66,7 +66,7 @@ signoff/sense_amp.toml, the configurations of the drawn blocks, gave SIGNOFF PAS
 | Hold slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Highest unaddressed wordline during an access, 10% of the lowest supply | at most 0.15 | 0.0063 | V | ff_hot | 0.0026 | 0.0063 | met on the schematic |
+| Highest unaddressed wordline during an access, 10% of the lowest supply | at most 0.15 | 0.0064 | V | ff_hot | 0.0027 | 0.0064 | met on the schematic |
 | Wrong reads of a stored 1 and a stored 0 across the mismatch run | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
 
 The SAE sigma ratio (goal at most 0.7, budget 0.55 at 40 samples) is 0.413. The access time splits as below, worst
@@ -74,11 +74,11 @@ over the reads that toggle every bit, from the same run.
 
 | Corner | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Highest unaddressed WL (V) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.54 | 0.49 | 0.70 | 0.35 | 0.005 |
-| ss_cold | 2.82 | 0.87 | 1.34 | 0.62 | 0.003 |
-| ff_hot | 1.19 | 0.40 | 0.53 | 0.26 | 0.006 |
-| sf_cold | 2.35 | 0.79 | 0.99 | 0.57 | 0.003 |
-| fs_hot | 2.25 | 0.72 | 1.08 | 0.47 | 0.005 |
+| tt | 1.53 | 0.49 | 0.69 | 0.35 | 0.0052 |
+| ss_cold | 2.82 | 0.87 | 1.33 | 0.62 | 0.0028 |
+| ff_hot | 1.17 | 0.40 | 0.51 | 0.25 | 0.0064 |
+| sf_cold | 2.35 | 0.79 | 0.98 | 0.57 | 0.0027 |
+| fs_hot | 2.24 | 0.72 | 1.07 | 0.45 | 0.0048 |
 
 | Drawn block | Configuration | Row | Worst (extracted) | Verdict |
 | --- | --- | --- | --- | --- |
