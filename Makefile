@@ -14,11 +14,12 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots layout-plots mc-300 share crossings clean
+.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots layout-plots trim-sweep mc-300 share crossings clean
 
 all: netlists rtl layouts
 
 include flow/rtl.mk
+include flow/flow.mk
 
 netlists: $(NETLISTS)
 
@@ -61,7 +62,8 @@ check-generated:
 	cmp spice/row_decoder.spice build/generated/row_decoder.spice
 	$(PYTHON) benches/make_replica_share.py build/generated/replica_share.sp
 	cmp benches/replica_share.sp build/generated/replica_share.sp
-	for name in rw wake active; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc && \
+	cmp benches/model_stimulus.svh build/generated/model_stimulus.svh
+	for name in rw wake active model; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc && \
 	  cmp benches/$${name}_accesses.csv build/generated/$${name}_accesses.csv && \
 	  cmp benches/$${name}_edges.txt build/generated/$${name}_edges.txt || exit 1; done
 
@@ -95,6 +97,11 @@ test: check-generated pytest signoff
 
 # runs outside CI, recorded in doc/notes/studies.md
 STUDIES := build/studies
+STUDY_JOBS ?= 2
+
+# mc at every trim code at the corner of the margin rows, recorded in doc/notes/trim-sweep.md
+trim-sweep: all
+	signoff sim signoff/sram.toml mc --corner ss_cold --at trim=0,1,2,3 -j $(STUDY_JOBS) --out $(STUDIES)/trim-sweep
 
 mc-300: all
 	signoff sim signoff/sram.toml mc --corner ss_cold --samples 300 --out $(STUDIES)/mc-300

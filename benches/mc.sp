@@ -1,5 +1,8 @@
 sram16x16 SAE timing under mismatch: MDRBD chain, single replica bitline and one column read
 
+.param trim=0
+.param trim0={(trim == 1 || trim == 3) ? vdd : 0}
+.param trim1={(trim >= 2) ? vdd : 0}
 .include ../spice/replica_chain.spice
 .include ../spice/replica_single.spice
 .include ../spice/io_column.spice
@@ -13,6 +16,10 @@ vwl wl_in 0 pwl(0 0 2.2n 0 2.4n {vdd} 8n {vdd} 8.2n 0)
 vpre pre_in 0 pwl(0 0 2n 0 2.2n {vdd} 8n {vdd} 8.2n 0)
 xbuf_pre pre_in 0 0 vvdd vvdd pre_n sky130_fd_sc_hd__buf_2
 xbuf_rpre pre_in 0 0 vdd vdd rpre_n sky130_fd_sc_hd__buf_2
+vtrim0 trim0_in 0 {trim0}
+vtrim1 trim1_in 0 {trim1}
+xbuf_trim0 trim0_in 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_in 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 
 * wordline, chain and reference replica wordlines from drivers of one kind and load
 * each carries the access gates of 14 or 15 other columns and 48 um of wire, about 30 fF
@@ -23,8 +30,8 @@ cwl0 wl0 0 28f
 crwl rwl 0 30f
 crwl_single rwl_single 0 30f
 
-* timing chains at the default code
-xchain rwl rpre_n 0 0 sae vdd vvdd 0 replica_chain
+* timing chains, the chain at the trim code
+xchain rwl rpre_n trim0 trim1 sae vdd vvdd 0 replica_chain
 xsingle rwl_single rpre_n sae_single vdd vvdd 0 replica_single
 
 * two columns on the addressed wordline, 7.6 fF of array wire each side (16 rows at the drawn 2.38 um pitch)
