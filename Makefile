@@ -48,6 +48,7 @@ generated:
 	$(PYTHON) spice/make_row_decoder.py > spice/row_decoder.spice
 	$(PYTHON) benches/make_sequences.py
 	$(PYTHON) benches/make_replica_share.py
+	$(PYTHON) benches/make_model_readpath.py
 
 check-generated:
 	@mkdir -p build/generated
@@ -62,6 +63,8 @@ check-generated:
 	cmp spice/row_decoder.spice build/generated/row_decoder.spice
 	$(PYTHON) benches/make_replica_share.py build/generated/replica_share.sp
 	cmp benches/replica_share.sp build/generated/replica_share.sp
+	$(PYTHON) benches/make_model_readpath.py build/generated/model_readpath.sp
+	cmp benches/model_readpath.sp build/generated/model_readpath.sp
 	cmp benches/model_stimulus.svh build/generated/model_stimulus.svh
 	for name in rw wake active model; do cmp benches/$${name}_stimulus.inc build/generated/$${name}_stimulus.inc && \
 	  cmp benches/$${name}_accesses.csv build/generated/$${name}_accesses.csv && \

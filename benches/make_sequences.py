@@ -19,7 +19,8 @@ def checkerboard(row, inverse=False):
 class Sequence:
     """Cycles of CLK; each access is applied HOLD_NS after the previous edge and taken by the next."""
 
-    def __init__(self):
+    def __init__(self, first_edge_ns=FIRST_EDGE_NS):
+        self.first_edge_ns = first_edge_ns
         self.edges = []
         names = ["en", "rst_n", "cen", "wen"] + [f"a{k}" for k in range(4)] + [f"d{k}" for k in range(WIDTH)]
         self.levels = {name: [(0.0, int(name in ("cen", "wen")))] for name in names}
@@ -36,7 +37,7 @@ class Sequence:
                 points.append((time, level))
 
     def edge(self, period):
-        self.edges.append(FIRST_EDGE_NS if not self.edges else self.edges[-1] + period)
+        self.edges.append(self.first_edge_ns if not self.edges else self.edges[-1] + period)
         return self.edges[-1]
 
     def idle(self, period, **levels):
@@ -196,17 +197,20 @@ def wake(sleep_cycles):
     return sequence
 
 
-# one write and two reads that toggle every bit, after a wake-up on a 20 ns clock; row 9 holds 0 from the start,
-# and rows 6 and 9 differ in every address bit
-MODEL_WAKE_PERIOD_NS = 20.0
+# one write and two reads that toggle every bit; row 9 holds 0 from the start, and rows 6 and 9 differ in every
+# address bit. The wake-up edges come 5 ns apart, because only the reads are compared, and the first access waits
+# 35 ns after the main header turns on, so VVDD has settled.
+MODEL_FIRST_EDGE_NS = 25.0
+MODEL_WAKE_PERIOD_NS = 5.0
+MODEL_SETTLE_NS = 30.0
 MODEL_PERIOD_NS = 15.0
 MODEL_PRELOAD = {9: 0x0000}
 
 
 def model():
-    sequence = Sequence()
+    sequence = Sequence(MODEL_FIRST_EDGE_NS)
     sequence.wake(MODEL_WAKE_PERIOD_NS)
-    sequence.access(MODEL_PERIOD_NS, 6, True, 0xFFFF)
+    sequence.access(MODEL_SETTLE_NS, 6, True, 0xFFFF)
     sequence.read(MODEL_PERIOD_NS, 6, 0xFFFF)
     sequence.read(MODEL_PERIOD_NS, 9, 0x0000)
     sequence.finish(MODEL_PERIOD_NS)

@@ -10,7 +10,8 @@ module sram16x16 #(
   parameter real T_WL_SAE_3 = 0.0,  // ns, TRIM = 11
   parameter real BL_SLOPE   = 0.0,  // V/ns, cell read current over bitline capacitance
   parameter real SA_OFFSET  = 0.0,  // V, sense amplifier input offset
-  parameter real T_SAE_Q    = 0.0   // ns, SAE at 50% to Q at 50%
+  parameter real T_SAE_Q_RISE = 0.0,  // ns, SAE at 50% to a rising Q at 50%
+  parameter real T_SAE_Q_FALL = 0.0   // ns, SAE at 50% to a falling Q at 50%
 ) (
   input  logic        CLK,
   input  logic        CEN,
@@ -46,7 +47,7 @@ module sram16x16 #(
   );
 
   initial begin
-    usable = VDD > 0.0 && T_CLK_WL > 0.0 && T_SAE_Q > 0.0 && BL_SLOPE > 0.0 && SA_OFFSET >= 0.0
+    usable = VDD > 0.0 && T_CLK_WL > 0.0 && T_SAE_Q_RISE > 0.0 && T_SAE_Q_FALL > 0.0 && BL_SLOPE > 0.0 && SA_OFFSET >= 0.0
              && T_WL_SAE_0 > 0.0 && T_WL_SAE_1 > 0.0 && T_WL_SAE_2 > 0.0 && T_WL_SAE_3 > 0.0;
     if (!usable) $error("sram16x16: block figures missing, every read gives X");
   end
@@ -69,8 +70,12 @@ module sram16x16 #(
   endfunction
 
   // reset clears Q at once and an unknown reset makes it unknown; an access in flight then lands on the
-  // cleared latches
-  always @(RST_N) if (RST_N !== 1'b1) Q <= RST_N === 1'b0 ? '0 : 'x;
+  // cleared latches. The level is also taken at time zero, because a reset held low from power-up has no
+  // edge and would leave Q unknown.
+  always begin
+    if (RST_N !== 1'b1) Q <= RST_N === 1'b0 ? '0 : 'x;
+    @(RST_N);
+  end
 
   // READY is sampled as it was before the edge, because the sequencer's flops update after it
   always @(posedge CLK) begin
@@ -111,15 +116,26 @@ module sram16x16 #(
     margin = split(sense);
     t_wl_sae = sense;
     split_at_sae = margin;
-    t_access = T_CLK_WL + sense + T_SAE_Q;
+    t_access = T_CLK_WL + sense + (T_SAE_Q_RISE > T_SAE_Q_FALL ? T_SAE_Q_RISE : T_SAE_Q_FALL);
     fork
       begin
-        #(T_CLK_WL + sense + T_SAE_Q);
-        if (RST_N !== 1'b1) Q <= '0;
-        else if (!usable || sense <= 0.0 || margin < SA_OFFSET || $isunknown(address)) Q <= 'x;
-        else Q <= memory[address];
+        logic [15:0] word;
+        #(T_CLK_WL + sense);
+        if (!usable || sense <= 0.0 || margin < SA_OFFSET || $isunknown(address)) word = 'x;
+        else word = memory[address];
+        fork
+          begin #(T_SAE_Q_RISE); settle(word, 1'b1, T_SAE_Q_RISE >= T_SAE_Q_FALL); end
+          begin #(T_SAE_Q_FALL); settle(word, 1'b0, T_SAE_Q_FALL > T_SAE_Q_RISE); end
+        join
       end
     join_none
+  endtask
+
+  // the bits that go to level take it; unknown bits turn unknown with the later of the two edges
+  task automatic settle(input logic [15:0] word, input logic level, input bit later);
+    if (RST_N !== 1'b1) Q <= RST_N === 1'b0 ? '0 : 'x;
+    else for (int bit_index = 0; bit_index < 16; bit_index++)
+      if (word[bit_index] === level || (later && word[bit_index] === 1'bx)) Q[bit_index] <= word[bit_index];
   endtask
 
 endmodule

@@ -17,10 +17,9 @@ KIT_VERILOG = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v", "sky130A
 
 # block decks and the figures the model takes from each
 BLOCKS = {
-    "wordline": ("benches/model_wordline.sp", ("clk_to_wl_ns",)),
-    "readpath": ("benches/model_readpath.sp", ("wl_to_sae_code0_ns", "wl_to_sae_code1_ns", "wl_to_sae_code2_ns",
-                                               "wl_to_sae_code3_ns", "bl_slope_v_per_ns")),
-    "output": ("benches/model_output.sp", ("sae_to_q_ns",)),
+    "readpath": ("benches/model_readpath.sp", ("clk_to_wl_ns", "wl_to_sae_code0_ns", "wl_to_sae_code1_ns",
+                                               "wl_to_sae_code2_ns", "wl_to_sae_code3_ns", "bl_slope_v_per_ns",
+                                               "sae_to_q_rise_ns", "sae_to_q_fall_ns", "q_missing")),
     "offset": ("benches/offset.sp", ("offset_mv",)),
 }
 MACRO = "benches/model_macro.sp"
@@ -122,8 +121,11 @@ def model_parameters(vdd, figures):
         "T_WL_SAE_3": figures["wl_to_sae_code3_ns"],
         "BL_SLOPE": figures["bl_slope_v_per_ns"],
         "SA_OFFSET": abs(figures["offset_mv"]) / 1000,
-        "T_SAE_Q": figures["sae_to_q_ns"],
+        "T_SAE_Q_RISE": figures["sae_to_q_rise_ns"],
+        "T_SAE_Q_FALL": figures["sae_to_q_fall_ns"],
     }
+    if figures["q_missing"] != 0:
+        raise MeasureError(f"{figures['q_missing']:g} output bits of the read-path run never moved")
     for name, value in values.items():
         if not math.isfinite(value) or value <= 0 and name != "SA_OFFSET":
             raise MeasureError(f"model parameter {name} is {value}")
@@ -249,7 +251,8 @@ def main(argv=None):
     print(show("bl_slope_v_per_ns", values["BL_SLOPE"]))
     print(show("split_at_sae_mv", split * 1000))
     print(show("sa_offset_mv", values["SA_OFFSET"] * 1000))
-    print(show("sae_to_q_ns", values["T_SAE_Q"]))
+    print(show("sae_to_q_rise_ns", values["T_SAE_Q_RISE"]))
+    print(show("sae_to_q_fall_ns", values["T_SAE_Q_FALL"]))
     print(show("model_access_ns", rw.worst(model_access)))
     print(f"model_bit_errors = {model_errors}")
     print(show("access_ns", rw.worst(transistor_access)))

@@ -17,7 +17,7 @@ def accesses():
 def block_figures(**changes):
     figures = {"clk_to_wl_ns": 0.5, "wl_to_sae_code0_ns": 0.7, "wl_to_sae_code1_ns": 0.65,
                "wl_to_sae_code2_ns": 0.6, "wl_to_sae_code3_ns": 0.55, "bl_slope_v_per_ns": 2.0,
-               "sae_to_q_ns": 0.35, "offset_mv": -1.9}
+               "sae_to_q_rise_ns": 0.35, "sae_to_q_fall_ns": 0.3, "q_missing": 0, "offset_mv": -1.9}
     return figures | changes
 
 
@@ -47,7 +47,9 @@ def test_parameters_take_the_offset_as_a_magnitude_and_refuse_a_missing_figure()
     assert values["SA_OFFSET"] == pytest.approx(0.0019)
     assert values["T_WL_SAE_3"] == 0.55
     with pytest.raises(MeasureError):
-        model_parameters(VDD, block_figures(sae_to_q_ns=float("nan")))
+        model_parameters(VDD, block_figures(sae_to_q_rise_ns=float("nan")))
+    with pytest.raises(MeasureError):
+        model_parameters(VDD, block_figures(q_missing=1))
     with pytest.raises(MeasureError):
         model_parameters(VDD, block_figures(clk_to_wl_ns=-0.5))
 
