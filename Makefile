@@ -14,7 +14,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots layout-plots trim-sweep mc-300 share crossings clean
+.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots layout-plots trim-sweep access-sweep datasheet-plots mc-300 share crossings clean
 
 all: netlists rtl layouts
 
@@ -76,12 +76,28 @@ sim: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# the drawn blocks' configurations run beside the macro's on the cores that its memory leaves free
+SIGNOFF_MAIN := signoff/sram.toml
+SIGNOFF_SIDE := $(filter-out $(SIGNOFF_MAIN),$(CONFIGS))
+SIDE_JOBS ?= 1
+
 signoff: all
-	@set -e; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
-	done
+	@mkdir -p build
+	@for config in $(SIGNOFF_SIDE); do \
+	  signoff run -j $(SIDE_JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	echo "== signoff run $(SIGNOFF_MAIN)"; \
+	signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_MAIN) | tee build/signoff-sram.log; \
+	wait; \
+	status=0; \
+	for config in $(SIGNOFF_SIDE); do \
+	  echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	for config in $(CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	    { echo "signoff: $$config did not pass"; status=1; }; \
+	done; \
+	exit $$status
 
 # the datasheet's curves, from a tt run of snm and rw (matplotlib is needed here only)
 plots: all
@@ -105,6 +121,16 @@ STUDY_JOBS ?= 2
 # mc at every trim code at the corner of the margin rows, recorded in doc/notes/trim-sweep.md
 trim-sweep: all
 	signoff sim signoff/sram.toml mc --corner ss_cold --at trim=0,1,2,3 -j $(STUDY_JOBS) --out $(STUDIES)/trim-sweep
+
+# read access of the model and the transistors against supply and temperature at tt, for the datasheet
+access-sweep: all
+	signoff sim signoff/sram.toml model --corner tt --at vdd=1.5,1.65,1.8,1.95 -j $(STUDY_JOBS) --out $(STUDIES)/access-vdd
+	signoff sim signoff/sram.toml model --corner tt --at temp=-40,25,85 -j $(STUDY_JOBS) --out $(STUDIES)/access-temp
+
+# the datasheet's SAE histograms and access curves, from the trim sweep and the access sweep
+datasheet-plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py --sae-runs $(STUDIES)/trim-sweep/spec/mc --sae-prefix ss_cold_trim_0.0 \
+	  --supply-runs $(STUDIES)/access-vdd/spec/model --temperature-runs $(STUDIES)/access-temp/spec/model
 
 mc-300: all
 	signoff sim signoff/sram.toml mc --corner ss_cold --samples 300 --out $(STUDIES)/mc-300
