@@ -213,7 +213,6 @@ def model():
     sequence.access(MODEL_SETTLE_NS, 6, True, 0xFFFF)
     sequence.read(MODEL_PERIOD_NS, 6, 0xFFFF)
     sequence.read(MODEL_PERIOD_NS, 9, 0x0000)
-    sequence.finish(MODEL_PERIOD_NS)
     return sequence
 
 
