@@ -102,8 +102,8 @@ def deck():
             high, low = ("{vdd}", "0") if stored(row, column) else ("0", "{vdd}")
             lines.append(f".ic v(xcell_{row}_{column}.q)={high} v(xcell_{row}_{column}.qb)={low}")
     for column in range(READ_COLUMNS):
-        if not stored(0, column):
-            lines.append(f".ic v(q{column})={{vdd}} v(xout{column}.qb)=0")
+        high, low = ("0", "{vdd}") if stored(0, column) else ("{vdd}", "0")
+        lines.append(f".ic v(q{column})={high} v(xout{column}.qb)={low}")
 
     saved = " ".join(["v(vdd)", "v(clk)", "v(wl0)", "v(sae)", "v(bl1)", "v(blb1)"] + [f"v(q{column})" for column in range(READ_COLUMNS)])
     lines += ["", f".save {saved}", "", ".control", "* one read at each trim code"]

@@ -153,6 +153,9 @@ RW_ROWS = tuple(range(16))
 RW_PERIOD_NS = 15.0
 # one row on each line of both predecoders, A[1:0] and A[3:2]
 WAKE_ROWS = (0, 5, 10, 15)
+# the headers are off 150 ns after EN is sampled at 0, and the sleep current is averaged over the last six of
+# the twelve sleep cycles, from 800 to 1100 ns
+WAKE_SLEEP_CYCLES = 12
 
 
 def rw(period):
@@ -193,7 +196,7 @@ def wake(sleep_cycles):
     sequence.wake()
     for row, word in zip(WAKE_ROWS, words):
         sequence.read(WAKE_PERIOD_NS, row, word)
-    sequence.finish(WAKE_PERIOD_NS)
+    sequence.finish(WAKE_PERIOD_NS, cycles=1)
     return sequence
 
 
@@ -220,7 +223,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=Path(__file__).parent, type=Path)
     args = parser.parse_args()
-    made = {"rw": rw(RW_PERIOD_NS), "active": active(50.0, 6), "wake": wake(24), "model": model()}
+    made = {"rw": rw(RW_PERIOD_NS), "active": active(50.0, 6), "wake": wake(WAKE_SLEEP_CYCLES), "model": model()}
     for name, sequence in made.items():
         sequence.write_stimulus(args.out / f"{name}_stimulus.inc", name)
         sequence.write_accesses(args.out / f"{name}_accesses.csv")

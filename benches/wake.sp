@@ -11,23 +11,23 @@ vdd vdd 0 {vdd}
 + v(xsram.wl14) v(xsram.wl15)
 + i(vdd) v(xsram.vvdd) v(xsram.xreplica.rbl1) v(xsram.xreplica.rbl2) v(xsram.xreplica.rbl3) v(xsram.xreplica.rbl4)
 + v(xsram.rwl) v(xsram.xreplica.wl2) v(xsram.xreplica.wl3) v(xsram.xreplica.wl4)
-.tran 25p 2225n 0 500p
+.tran 25p 1575n 0 500p
 
 .control
 run
-meas tran idd_sleep avg i(vdd) from=1100n to=1700n
-meas tran vvdd_sleep max v(xsram.vvdd) from=1100n to=1700n
+meas tran idd_sleep avg i(vdd) from=800n to=1100n
+meas tran vvdd_sleep max v(xsram.vvdd) from=800n to=1100n
 let idd_sleep_ua = -idd_sleep * 1e6
 print idd_sleep_ua
 print vvdd_sleep
-meas tran rbl1_sleep_min_v min v(xsram.xreplica.rbl1) from=1100n to=1700n
-meas tran rbl2_sleep_min_v min v(xsram.xreplica.rbl2) from=1100n to=1700n
-meas tran rbl3_sleep_min_v min v(xsram.xreplica.rbl3) from=1100n to=1700n
-meas tran rbl4_sleep_min_v min v(xsram.xreplica.rbl4) from=1100n to=1700n
-meas tran rwl1_sleep_max_v max v(xsram.rwl) from=1100n to=1700n
-meas tran rwl2_sleep_max_v max v(xsram.xreplica.wl2) from=1100n to=1700n
-meas tran rwl3_sleep_max_v max v(xsram.xreplica.wl3) from=1100n to=1700n
-meas tran rwl4_sleep_max_v max v(xsram.xreplica.wl4) from=1100n to=1700n
+meas tran rbl1_sleep_min_v min v(xsram.xreplica.rbl1) from=800n to=1100n
+meas tran rbl2_sleep_min_v min v(xsram.xreplica.rbl2) from=800n to=1100n
+meas tran rbl3_sleep_min_v min v(xsram.xreplica.rbl3) from=800n to=1100n
+meas tran rbl4_sleep_min_v min v(xsram.xreplica.rbl4) from=800n to=1100n
+meas tran rwl1_sleep_max_v max v(xsram.rwl) from=800n to=1100n
+meas tran rwl2_sleep_max_v max v(xsram.xreplica.wl2) from=800n to=1100n
+meas tran rwl3_sleep_max_v max v(xsram.xreplica.wl3) from=800n to=1100n
+meas tran rwl4_sleep_max_v max v(xsram.xreplica.wl4) from=800n to=1100n
 linearize v(vdd) v(clk) v(en) v(xsram.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xsram.wl0) v(xsram.wl1) v(xsram.wl2) v(xsram.wl3) v(xsram.wl4) v(xsram.wl5) v(xsram.wl6) v(xsram.wl7) v(xsram.wl8) v(xsram.wl9) v(xsram.wl10) v(xsram.wl11) v(xsram.wl12) v(xsram.wl13) v(xsram.wl14) v(xsram.wl15)
 wrdata wake_waves.txt v(vdd) v(clk) v(en) v(xsram.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xsram.wl0) v(xsram.wl1) v(xsram.wl2) v(xsram.wl3) v(xsram.wl4) v(xsram.wl5) v(xsram.wl6) v(xsram.wl7) v(xsram.wl8) v(xsram.wl9) v(xsram.wl10) v(xsram.wl11) v(xsram.wl12) v(xsram.wl13) v(xsram.wl14) v(xsram.wl15)
 .endc

@@ -138,3 +138,19 @@ stands in ``signoff/pending``.
      - Both are design benches of ``signoff/sram.toml`` that no row reads: ``replica_caps`` and
        ``write_check``.
      - ``signoff sim signoff/sram.toml replica_caps write_check``, recorded in ``doc/notes/studies.md``.
+   * - 19
+     - Every trim code above 00 moves SAE by less than 0.5% at ss_cold, because a trim row's wordline rises
+       125 ps after the stage wordline (schematic), later than the stage bitline's fall to half the rail
+       (87 ps).
+     - moderate
+     - Later. The trim rows' wordlines must rise with the stage wordline (``doc/notes/trim-gate-delay.md``);
+       every row of the specification is held at code 00.
+     - ``make trim-sweep`` (mc at every code at ss_cold, ``doc/notes/trim-sweep.md``); stands in
+       ``signoff/pending`` as ``trim_effect``.
+   * - 20
+     - Block runs at a 5 ps step limit ran 3.5% to 7% faster than the whole macro, whose benches limit the
+       step to 500 ps, so the model built from them would carry the simulator's step error as a model error.
+     - minor
+     - The model bench's block deck runs with the macro's transient settings, and the step error of the
+       whole-macro figures is stated with the model's results (``doc/notes/model-agreement.md``).
+     - ``model`` at every corner, printing ``access_error_pct``; the planted fault ``sae_wire_units``.
