@@ -14,7 +14,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots layout-plots trim-sweep access-sweep datasheet-plots mc-300 share crossings clean
+.PHONY: all netlists layouts generated check-generated sim test pytest signoff plots layout-plots trim-sweep access-sweep mismatch-access datasheet-plots mc-300 share crossings clean
 
 all: netlists rtl layouts
 
@@ -126,6 +126,10 @@ trim-sweep: all
 access-sweep: all
 	signoff sim signoff/sram.toml model --corner tt --at vdd=1.5,1.65,1.8,1.95 -j $(STUDY_JOBS) --out $(STUDIES)/access-vdd
 	signoff sim signoff/sram.toml model --corner tt --at temp=-40,25,85 -j $(STUDY_JOBS) --out $(STUDIES)/access-temp
+
+# the read path from CLK to Q with 40 mismatch samples at ss_cold, the datasheet's read access under mismatch
+mismatch-access: all
+	signoff sim benches/studies.toml model_readpath --corner ss_cold -j $(STUDY_JOBS) --out $(STUDIES)/mismatch-access
 
 # the datasheet's SAE histograms and access curves, from the trim sweep and the access sweep
 datasheet-plots:

@@ -125,7 +125,15 @@ def deck():
                       f"meas tran q_edge trig v(sae) val=$&half rise=1 targ v(q{column}) val=$&half {edge}=1",
                       "let q_missing = q_missing + (q_edge lt 0)",
                       f"let {edge}_worst = q_edge gt {edge}_worst ? q_edge : {edge}_worst"]
-        lines += ["let sae_to_q_rise_ns = rise_worst * 1e9", "let sae_to_q_fall_ns = fall_worst * 1e9",
+        lines += ["let read_access = 0"]
+        for column in range(READ_COLUMNS):
+            edge = "rise" if stored(0, column) else "fall"
+            lines += ["let q_edge = -1",
+                      f"meas tran q_edge trig v(clk) val=$&half rise=1 targ v(q{column}) val=$&half {edge}=1",
+                      "let q_missing = q_missing + (q_edge lt 0)",
+                      "let read_access = q_edge gt read_access ? q_edge : read_access"]
+        lines += ["let read_access_ns = read_access * 1e9",
+                  "let sae_to_q_rise_ns = rise_worst * 1e9", "let sae_to_q_fall_ns = fall_worst * 1e9",
                   "let split = v(blb1) - v(bl1)",
                   "meas tran split_small when split=0.05 rise=1",
                   "meas tran split_large when split=0.15 rise=1",
@@ -133,7 +141,7 @@ def deck():
                   "meas tran split_fire find split at=$&fire",
                   "let bl_slope_v_per_ns = 0.1 / ((split_large - split_small) * 1e9)",
                   "let split_at_sae_mv = split_fire * 1000",
-                  "print clk_to_wl_ns sae_to_q_rise_ns sae_to_q_fall_ns bl_slope_v_per_ns split_at_sae_mv q_missing", ""]
+                  "print clk_to_wl_ns sae_to_q_rise_ns sae_to_q_fall_ns read_access_ns bl_slope_v_per_ns split_at_sae_mv q_missing", ""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -139,7 +139,7 @@ stands in ``signoff/pending``.
        ``write_check``.
      - ``signoff sim signoff/sram.toml replica_caps write_check``, recorded in ``doc/notes/studies.md``.
    * - 19
-     - Every trim code above 00 moves SAE by less than 0.5% at ss_cold, because a trim row's wordline rises
+     - Every trim code above 00 moves the mean SAE delay by less than 1% at ss_cold, because a trim row's wordline rises
        125 ps after the stage wordline (schematic), later than the stage bitline's fall to half the rail
        (87 ps).
      - moderate

@@ -1,6 +1,6 @@
 # Trim codes that barely move SAE
 
-The trim codes above 00 were meant to make SAE earlier by adding read paths to every stage of the replica chain. On the drawn chain they move it by less than 0.5%. At ss_cold, `signoff sim signoff/sram.toml replica_chain --corner ss_cold --at trim=0,1,2,3` (extracted chain, 2026-12-24) gave a WL to SAE delay of 1.358, 1.354, 1.353 and 1.356 ns at codes 00, 01, 10 and 11, and the 40-sample mc run at every code (doc/notes/trim-sweep.md) shows the same.
+The trim codes above 00 were meant to make SAE earlier by adding read paths to every stage of the replica chain. On the drawn chain they move it by about 1%. At ss_cold, `signoff sim signoff/sram.toml replica_chain --corner ss_cold --at trim=0,1,2,3` (extracted chain, 2026-12-24) gave a WL to SAE delay of 1.358, 1.354, 1.353 and 1.356 ns at codes 00, 01, 10 and 11, and the 40-sample mc run at every code (doc/notes/trim-sweep.md) moves the mean by 0.9% from code 00 to 11, while the sigma falls from 41.0 to 26.5 ps.
 
 ## Cause
 
