@@ -62,3 +62,7 @@ The budget of 0.40 is missed by 0.017 at ss_cold, its corner, and the measured r
 | ff, 1.95 V, 85 C, high passives | ff_hot_high_rc | 373 | 212 / 183 | 0.505 | 0.89 | 1884 | 0 |
 
 The snm figures and the write figures other than fs_cold's were run with the sense amplifier drawn and the replica column still on its schematic (build/studies/crossings-cells). The fs_cold write, the chain and the mc figures were run with the whole drawn core (build/studies/crossings-fs, crossings-ff, crossings-passives). Every replica bitline fell below 1 mV and every chain reset at every crossing.
+
+## Datasheet runs
+
+The datasheet's runs outside CI each have their own note or section: the trim sweep (`make trim-sweep`, trim-sweep.md), the model bench over supply and temperature (`make access-sweep`, model-agreement.md and the datasheet), the read path under mismatch (`make mismatch-access`, the datasheet), and setup and hold of the inputs (`make pin-timing`, pin-timing.md).
