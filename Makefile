@@ -20,6 +20,7 @@ all: netlists rtl layouts
 
 include flow/rtl.mk
 include flow/flow.mk
+include benches/pin_timing.mk
 
 netlists: $(NETLISTS)
 

@@ -201,10 +201,11 @@ def wake(sleep_cycles):
 
 
 # one write and two reads that toggle every bit; row 9 holds 0 from the start, and rows 6 and 9 differ in every
-# address bit. The wake-up edges come 5 ns apart, because only the reads are compared, and the first access waits
-# 35 ns after the main header turns on, so VVDD has settled.
+# address bit. The wake-up edges come 15 ns apart, the shortest cycle of the macro's benches, because the
+# sequencer feeds the slow HDR_MAIN_N back into its next state (doc/notes/pin-timing.md), and the first access
+# waits 45 ns after the main header turns on, so VVDD has settled.
 MODEL_FIRST_EDGE_NS = 25.0
-MODEL_WAKE_PERIOD_NS = 5.0
+MODEL_WAKE_PERIOD_NS = 15.0
 MODEL_SETTLE_NS = 30.0
 MODEL_PERIOD_NS = 15.0
 MODEL_PRELOAD = {9: 0x0000}

@@ -1,6 +1,6 @@
 # Model bench and its agreement with the transistors
 
-The model bench (`python3 -m sram16x16.model_bench`, bench `model` in signoff/sram.toml) runs at each corner in three steps. A read-path block deck (benches/model_readpath.sp, typed out by benches/make_model_readpath.py) reads row 0 from the CLK pin through the clock buffer, the input latches, the access control, the decoder, the replica chain at each trim code and two columns with their output latches, and gives CLK to WL, WL to SAE at the four codes, the bitline slope and SAE to Q of a rising and of a falling bit. The sense amplifier's offset comes from benches/offset.sp. These figures become the parameters of model/sram16x16.sv, which Icarus runs on the sequence of the transistor run (a wake-up on 5 ns edges, one write of FFFF to row 6, a read of row 6 and a read of row 9, which holds 0, so every bit of Q moves in both reads). The macro then runs on transistors (benches/model_macro.sp) on the same sequence, and the bench prints the largest error of the model's access against the transistors' over the two reads as access_error_pct. The block decks carry their own estimates of the macro's top-level wires, so a slip in spice/sram16x16.spice moves only the transistor run (the planted fault tests/faults/sae_wire_units.patch).
+The model bench (`python3 -m sram16x16.model_bench`, bench `model` in signoff/sram.toml) runs at each corner in three steps. A read-path block deck (benches/model_readpath.sp, typed out by benches/make_model_readpath.py) reads row 0 from the CLK pin through the clock buffer, the input latches, the access control, the decoder, the replica chain at each trim code and two columns with their output latches, and gives CLK to WL, WL to SAE at the four codes, the bitline slope and SAE to Q of a rising and of a falling bit. The sense amplifier's offset comes from benches/offset.sp. These figures become the parameters of model/sram16x16.sv, which Icarus runs on the sequence of the transistor run (a wake-up on 15 ns edges, one write of FFFF to row 6, a read of row 6 and a read of row 9, which holds 0, so every bit of Q moves in both reads). The macro then runs on transistors (benches/model_macro.sp) on the same sequence, and the bench prints the largest error of the model's access against the transistors' over the two reads as access_error_pct. The block decks carry their own estimates of the macro's top-level wires, so a slip in spice/sram16x16.spice moves only the transistor run (the planted fault tests/faults/sae_wire_units.patch).
 
 ## Results
 

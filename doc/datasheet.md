@@ -1,0 +1,265 @@
+# sram16x16 datasheet
+
+sram16x16 is a 256-bit single-port 6T SRAM hard macro for SKY130 (sky130A), organised as 16 words of 16 bits with no column multiplexing. It holds the power sequencer's program and trim words on the always-on supply VDD, keeps them through sleep, and reads correctly from the first access after wake-up. Every access is self-timed from the rising edge of CLK. The sense amplifiers are fired by a four-stage multi-stage dual replica bitline (MDRBD) chain, after "Multi-stage dual replica bit-line delay technique for process-variation-robust timing of low voltage SRAM sense amplifier" (Tan et al., Section 3), which narrows the spread of the sense-enable (SAE) delay against a single replica bitline.
+
+| Quantity | Value |
+| --- | --- |
+| Organisation | 16 words of 16 bits, one read or write port |
+| Supply | VDD 1.5 V to 1.95 V, nominal 1.8 V |
+| Temperature | -40 C to 85 C |
+| Devices | sky130_fd_pr logic devices (nfet_01v8, pfet_01v8) and sky130_fd_sc_hd cells for the wake sequencer |
+| Clock | 20 MHz in the application; the benches use cycles down to 15 ns |
+
+## Design
+
+```
+ A[3:0] CEN WEN D[15:0]        CLK    EN   RST_N          TRIM[1:0]
+     |                          |      |     |                |
+ +---v-----------+         +----v------v-----v---+            |
+ | input latches,|<--------| wake sequencer (VDD)|            |
+ | control (VVDD)|  SLEEP  | kit cells, from SV  |--> READY   |
+ +--+-------+----+         +--+-----------+------+            |
+    |WLEN   |PRE_N            |HDR_*_N    |SLEEP              |
+ +--v-------v----+       +----v-----+     |                   |
+ | NAND decoder, |       | PMOS     |==> VVDD (periphery)     |
+ | WL drivers,   |       | header   |                         |
+ | replica WL drv|       +----------+                         |
+ +--+--------+---+ WL clamps (VDD, gate SLEEP)                |
+    |WL[15:0]|RWL                                            |
+ +--v--------v---------------------------+                    |
+ | 6T array 16 x 16 (VDD) | replica chain |<-------------------+
+ |                        | 4 MDRBD stages|--> SAE driver --> SAE
+ +--+---------------------+---------------+
+    |BL/BLB[15:0]
+ +--v------------------------------------+
+ | precharge, write drivers, sense amps  |
+ | (VVDD); output latches (VDD) --> Q    |
+ +---------------------------------------+
+```
+
+The array, the replica column, the wordline clamps, the output latches and the wake sequencer are on the always-on VDD. The input latches, control, decoder and wordline drivers, bitline precharge, write drivers, sense amplifiers and SAE driver are on VVDD, behind a two-stage PMOS header that the wake sequencer turns off in sleep. Every signal that crosses from VVDD into a VDD gate is held by SLEEP.
+
+The replica column holds 16 replica rows at the array's pitch, cut into four stages of four rows. In each stage the two bitlines of a row are joined into one doubled replica bitline, so a stage at the default code has two read paths on half a bitline's load. Each stage's inverter drives the next stage's replica wordline, and the fourth drives the SAE driver. The spread of the four stages adds in quadrature, so the chain's SAE delay varies less than that of a single replica bitline of equal rows, which serves as the reference in the mismatch bench. The reference is drawn from the same replica row, precharge and inverter layouts as the chain.
+
+The macro has no feedback amplifier and no self-biased block. The sense amplifiers are clocked latches reset every cycle and the header is switched, so no stability or start-up run applies.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+| --- | --- | --- | --- |
+| VDD, VSS | supply | | always-on rail and ground |
+| CLK | in | VDD and VVDD | clock; an access starts on the rising edge |
+| CEN | in | VVDD | chip enable, active low |
+| WEN | in | VVDD | write enable, active low |
+| A[3:0] | in | VVDD | word address |
+| D[15:0] | in | VVDD | write data |
+| Q[15:0] | out | VDD | read data; changes only on reads, holds through sleep, 0 after RST_N |
+| EN | in | VDD | 1 requests the awake state, 0 sleep |
+| RST_N | in | VDD | asynchronous reset of the sequencer and the output latches, active low |
+| READY | out | VDD | 1 while accesses are accepted |
+| TRIM[1:0] | in | VDD | static SAE trim; 00 is the default code |
+
+EN, CEN, WEN, A and D are synchronous to CLK. EN is not synchronised inside the macro. RST_N should be released with EN at 0.
+
+## Operation
+
+A, CEN, WEN and D pass through latches that are transparent while CLK is low and no access is active, so the predecoders settle before the edge. An access is accepted at a rising edge of CLK when CEN is 0 and READY was 1 before the edge. The control turns the bitline precharge off and raises WLEN, the decoder raises the addressed wordline, and a replica wordline driver of the same design and load raises RWL. In a read, the cell discharges BL or BLB while the replica chain runs. The fourth stage fires the SAE driver, the 16 voltage-latch sense amplifiers resolve, and the output latches take the result onto Q. SAE then ends the access, the precharge restores the bitlines and the chain resets itself. A write uses the same self-timed pulse, with the write drivers pulling the 0 side of each pair low while the output latches stay closed.
+
+```
+            ______          ______          ______
+ CLK  _____|      |________|      |________|      |_____
+      ___ _______________ _______________ _____________
+ A    ___X___ row r _____X___ row s _____X_____________
+      ___                                 _____________
+ CEN     |_______________________________|
+      _________________________________________________
+ WEN  (1: reads of rows r and s)
+                 ____            ____
+ WL   __________|    |__________|    |_________________
+                   __              __
+ SAE  ____________|  |____________|  |_________________
+      ________________________ ________________ _______
+ Q    ______ previous ________X____ word r ____X_ s ___
+           |<- t_access ->|        |<- t_access ->|
+```
+
+The read access t_access runs from CLK at 50% to the last Q bit at 50%. It splits into CLK to WL, WL to SAE and SAE to Q. In a write cycle Q keeps the last word read.
+
+![a read at tt](read_tt.png)
+
+The plot is one read of the rw bench at tt (closing CI run of commit 60822ee, drawn core extracted), drawn by doc/plots.py (`make plots`).
+
+### Wake-up and sleep entry
+
+The wake sequencer steps the header on in three edges after it samples EN at 1: the weak header stage at the first, the main stage at the second, and READY with SLEEP low at the third. The first access is accepted at the fourth edge. Sleep is entered in the reverse order. At the edge that samples EN at 0, READY falls, and an access accepted at that same edge completes. SLEEP rises one edge later and the headers turn off one edge after that. EN sampled at 0 for one or two edges returns READY at the next edge that samples it at 1 without turning the headers off, and three low samples give a full wake-up.
+
+| Edge of CLK after EN rises | Sequencer action | At 20 MHz, from the edge before EN rises |
+| --- | --- | --- |
+| 1 | weak header on, VVDD discharge off | 50 ns |
+| 2 | main header on | 100 ns |
+| 3 | SLEEP low, READY high | 150 ns |
+| 4 | first access accepted | 200 ns |
+
+| Edge of CLK after EN falls | Sequencer action |
+| --- | --- |
+| 1 | READY low; an access accepted at this edge completes |
+| 2 | SLEEP high |
+| 3 | both header stages off, VVDD discharge on |
+
+The sequencer feeds its HDR_MAIN_N output, which charges the main header's gates slowly (about 4 ns to 10% of VDD at ss_cold), back into its next state. A wake-up with edges 3 ns apart left READY and SLEEP both high at ss_cold (doc/notes/pin-timing.md), so the edges of a wake-up or a sleep entry must be at least 15 ns apart, the shortest that the benches run. At 20 MHz they are 50 ns apart.
+
+The wake bench (benches/wake.sp) writes four rows, sleeps for 12 cycles, wakes at 20 MHz and reads them back. Its wake-up time, from the CLK edge after which EN rises to the first correct read, is given under Timing.
+
+## Timing
+
+Every figure below names its run. The replica column, the reference replica bitline, the sense amplifiers, the column precharges and the write drivers are simulated from their extracted layouts (capacitance only) and every other cell from its schematic with estimated wire loads; signoff prints such rows as "on the schematic" because not every cell of the macro is drawn. The whole-macro benches and the model bench's block runs limit the transient step to 500 ps.
+
+### Read access by corner
+
+From the closing CI run of commit 60822ee (`signoff run signoff/sram.toml`, bench rw: all 16 rows written and read in both passes of a checkerboard at a 15 ns cycle, Q loaded by a kit flop and 10 fF), on transistors with the drawn core extracted. No circuit or bench of this table has changed since that run. The access is the worst over the reads that toggle every bit.
+
+| Corner | Process, VDD, temperature | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) |
+| --- | --- | --- | --- | --- | --- |
+| tt | tt, 1.8 V, 25 C | 1.53 | 0.49 | 0.69 | 0.35 |
+| ss_cold | ss, 1.5 V, -40 C, high R and C | 2.82 | 0.87 | 1.33 | 0.62 |
+| ff_hot | ff, 1.95 V, 85 C, low R and C | 1.17 | 0.40 | 0.51 | 0.25 |
+| sf_cold | sf, 1.5 V, -40 C | 2.35 | 0.79 | 0.98 | 0.57 |
+| fs_hot | fs, 1.5 V, 85 C | 2.24 | 0.72 | 1.07 | 0.45 |
+
+The specification's limit is 8 ns (stretch 5 ns) at every corner.
+
+### Read access against supply and temperature
+
+The model bench's transistor run (a write and two reads that move every bit of Q, drawn core extracted) and the model built from its block runs, swept at the tt process (`make access-sweep`, runs build/studies/access-vdd and access-temp of 2026-12-24; `signoff sim signoff/sram.toml model --corner tt --at vdd=...` and `--at temp=...`). The supply sweep is at 25 C and the temperature sweep at 1.8 V. The access is the worst of the two reads.
+
+| Point | 1.5 V | 1.65 V | 1.8 V | 1.95 V | -40 C | 25 C | 85 C |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Transistors (ns) | 2.182 | 1.799 | 1.534 | 1.339 | 1.492 | 1.534 | 1.596 |
+| Model (ns) | 2.191 | 1.765 | 1.538 | 1.351 | 1.468 | 1.538 | 1.584 |
+
+![read access against supply and temperature](access_sweeps.png)
+
+### Read access under mismatch
+
+The main figure of the macro is its read access under mismatch. The read path from the CLK pin to Q (the model bench's read-path deck: clock buffer, input latches, access control, decoder, replica chain and two read columns into their output latches, each Q loaded by a kit flop and 10 fF) was run with 40 fixed-seed mismatch samples at ss_cold on every device (`make mismatch-access`, run build/studies/mismatch-access of 2026-12-24, drawn core extracted, 500 ps step limit as in the whole-macro benches).
+
+| Figure at ss_cold, 40 samples | Fastest | Slowest | Sigma |
+| --- | --- | --- | --- |
+| Read access, CLK to the slower of a rising and a falling Q (ns) | 2.73 | **3.01** | 0.062 |
+| CLK to WL (ns) | 0.841 | 0.910 | 0.017 |
+| WL to SAE (ns) | 1.225 | 1.429 | 0.049 |
+| SAE to a rising Q (ns) | 0.592 | 0.771 | 0.033 |
+
+The slowest of the 40 samples reads in 3.01 ns against the specification's 8 ns (stretch 5 ns). Without mismatch the same deck gives 2.83 ns.
+
+### Setup and hold
+
+Setup and hold of each synchronous input to the rising edge of CLK, both at the pins, from the pin-timing search (`make pin-timing`, run build/studies/pin-timing of 2026-12-24, doc/notes/pin-timing.md). A block bench of the input path (clock buffer, all input latches, access control, rpre_gate, decoder with its wordline loads, and the replica chain that ends each access) is searched by bisection for each input and both of its directions. An address passes when the addressed wordline rises and no other wordline passes 10% of VDD, data when the latched bit holds through the write pulse, CEN and WEN when the access is taken or refused and is a write or a read as set up, and EN when the sequencer takes the state that EN set up. The drawn replica column and reference are extracted, the rest is schematic, and the search resolves about 30 ps. A negative setup means that the input may change after the edge, and a negative hold that it may change before it.
+
+| Input | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst |
+| --- | --- | --- | --- | --- | --- | --- |
+| A setup (ns) | -0.078 | -0.150 | -0.073 | -0.064 | -0.111 | -0.064 |
+| A hold (ns) | 0.440 | 0.769 | 0.344 | 0.704 | 0.562 | 0.769 |
+| D setup (ns) | -0.116 | -0.150 | -0.107 | -0.094 | -0.221 | -0.094 |
+| D hold (ns) | 0.440 | 0.769 | 0.346 | 0.701 | 0.562 | 0.769 |
+| CEN setup (ns) | 0.099 | 0.192 | 0.072 | 0.137 | 0.162 | 0.192 |
+| CEN hold (ns) | 0.443 | 0.773 | 0.375 | 0.701 | 0.594 | 0.773 |
+| WEN setup (ns) | 0.014 | -0.112 | 0.014 | -0.064 | 0.010 | 0.014 |
+| WEN hold (ns) | 0.380 | 0.710 | 0.318 | 0.644 | 0.502 | 0.710 |
+| EN setup (ns) | 0.143 | 0.274 | 0.114 | 0.217 | 0.204 | 0.274 |
+| EN hold (ns) | 0.009 | -0.008 | 0.026 | -0.033 | 0.056 | 0.056 |
+
+The input latches close on the clock edge, so every latched input needs a hold of up to 0.77 ns and almost no setup. EN goes straight to the sequencer's clock gate and flops, which sample it with about 0.27 ns of setup. The macro's benches launch every input 2 ns after the edge that precedes the one that takes it, which meets every figure of the table.
+
+### Wake-up
+
+From the closing CI run of commit 60822ee (bench wake, transistors, drawn core extracted): wake-up from the edge after which EN rises to the first correct read.
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| Wake-up (ns) | 199.5 | 200.8 | 199.1 | 200.3 | 200.2 |
+| First read's access (ns) | 1.53 | 2.81 | 1.17 | 2.34 | 2.23 |
+| Retained bits read wrong | 0 | 0 | 0 | 0 | 0 |
+
+The specification's limit is 250 ns with a 20 MHz clock.
+
+## SAE timing and trim
+
+### SAE delay under mismatch
+
+The mc bench runs the chain and the reference single replica bitline side by side from wordline drivers of one kind and load, each firing 16 sense amplifiers on its SAE wire, with 40 fixed-seed mismatch samples at ss_cold. The SAE delay is taken from RWL at 50% to SAE at 50% at the far sense amplifier. The figures and the histogram below are from the code 00 part of the trim sweep (`make trim-sweep`, doc/notes/trim-sweep.md, 2026-12-24), on transistors with the drawn chain and reference extracted; doc/plots.py drew the histogram from the runs' logs (`make datasheet-plots`).
+
+| Figure at ss_cold, 40 samples | MDRBD chain | Single replica bitline |
+| --- | --- | --- |
+| Mean RWL to SAE | 1.349 ns | 0.978 ns |
+| Slowest sample | 1.438 ns | 1.159 ns |
+| Sigma | 41.0 ps | 74.9 ps |
+
+The sigma ratio is 0.548 (the specification's goal is at most 0.7). A 300-sample run gave 0.468 (doc/notes/studies.md). The bitline differential at SAE was at least 1496.6 mV over the samples, against the specification's 100 mV, because the bitlines reach full swing before SAE at every corner.
+
+![SAE delay histograms](sae_histograms.png)
+
+### Trim table
+
+TRIM[1:0] is static and adds read paths to every stage of the chain: TRIM[0] one row per stage and TRIM[1] two. The table is the trim sweep at ss_cold (`make trim-sweep`, 40 samples a code, drawn core extracted). Every row of the specification is held at code 00.
+
+| TRIM[1:0] | Read paths per stage | Mean RWL to SAE (ns) | Slowest of 40 (ns) | Sigma (ps) | Smallest bitline differential (mV) | Read errors |
+| --- | --- | --- | --- | --- | --- | --- |
+| 00 | 2 | 1.349 | 1.438 | 41.0 | 1496.6 | 0 |
+| 01 | 4 | 1.340 | 1.422 | 33.9 | 1496.3 | 0 |
+| 10 | 6 | 1.336 | 1.398 | 29.2 | 1496.4 | 0 |
+| 11 | 8 | 1.336 | 1.387 | 26.5 | 1496.3 | 0 |
+
+The fastest code that keeps the bitline margin is 11, but it is only 0.9% faster than 00 on the mean. Each trim row's wordline rises two gate delays after its stage wordline, later than the stage's own discharge, so the trim rows narrow the spread more than they shorten the delay (doc/notes/trim-gate-delay.md). This is a known limitation of this release.
+
+## Supply current
+
+From the closing CI run of commit 60822ee, on transistors with the drawn core extracted. The active current is the macro's VDD current at 20 MHz with reads and writes alternating (bench active, tt). The sleep current is the macro's own VDD current in sleep with the clock running, averaged over whole clock cycles after VVDD has settled (bench wake).
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Active, 20 MHz (uA) | 85.9 | | | | | 200 at tt |
+| Sleep (uA) | 0.145 | 0.119 | 2.39 | 0.117 | 1.80 | 5 at ff_hot |
+
+## Noise margin
+
+Read static noise margin without mismatch, bitcell schematic at WL = BL = VDD (bench snm, closing CI run of commit 60822ee). The specification's limit is 120 mV at every corner.
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| Read SNM (mV) | 413 | 384 | 373 | 303 | 404 |
+
+![read butterfly at tt](butterfly_tt.png)
+
+The sense amplifier's offset sigma is 8.65 mV over 40 samples at tt (bench offset, same run; limit 10 mV), and 8.16 to 8.67 mV at tt, ss_cold and ff_hot in signoff/sense_amp.toml. Its mean offset is 1.9 mV at tt and 10.3 mV at ss_cold, from SAEB coupling in the drawn cell. No read depends on it, since the bitlines reach full swing before SAE.
+
+## Real-number model
+
+model/sram16x16.sv is a SystemVerilog model of the macro with its pins, its storage and the wake sequencer's own RTL (rtl/wake_sequencer.sv) inside it. Its timing reads like the read path's equations. WL rises T_CLK_WL after CLK, and the bitline split grows at BL_SLOPE, the cell current over the bitline capacitance, up to the rail. SAE rises T_WL_SAE_k after WL at the trim code k in use, and each Q bit is valid T_SAE_Q_RISE or T_SAE_Q_FALL after SAE, so the access is their sum. A read while READY is 0, and a read whose split at SAE is below SA_OFFSET, give X on Q. Every parameter is a real written by the model bench from block runs at one corner; a model left without them gives X on every read.
+
+| Parameter | Unit | Block run |
+| --- | --- | --- |
+| VDD | V | the corner's supply |
+| T_CLK_WL | ns | read-path deck, CLK pin to the addressed wordline at 50% |
+| T_WL_SAE_0 to T_WL_SAE_3 | ns | read-path deck at each trim code, wordline to SAE at 50% |
+| BL_SLOPE | V/ns | read-path deck, split of the read column from 50 to 150 mV |
+| SA_OFFSET | V | offset staircase of one sense amplifier, magnitude |
+| T_SAE_Q_RISE, T_SAE_Q_FALL | ns | read-path deck, SAE to the slowest rising and falling Q, each into a kit flop and 10 fF |
+
+The model bench compares the model with the macro on transistors over one write and two reads that move every bit of Q (doc/notes/model-agreement.md). The figures below are from `signoff sim signoff/sram.toml model` at the five corners (run build/model-c5 of 2026-12-24, drawn core extracted); the limit of the error is 10%.
+
+| Corner | Model access (ns) | Transistors (ns) | Error (%) |
+| --- | --- | --- | --- |
+| tt | 1.538 | 1.534 | 0.29 |
+| ss_cold | 2.831 | 2.837 | 0.45 |
+| ff_hot | 1.149 | 1.177 | 2.34 |
+| sf_cold | 2.378 | 2.379 | 0.10 |
+| fs_hot | 2.316 | 2.235 | 3.60 |
+
+The logic bench (benches/logic_tb.sv, doc/notes/logic-bench.md) checks the model's function, wake-up staging, refused accesses, sleep entry with an access in flight, EN low for one, two and three edges, retention, RST_N and a March C- over all 256 bits, with the budgets as its timing.
+
+## Layout
+
+The drawn blocks are the replica column with its trim gates, precharge, stage inverters and SAE driver, the reference replica bitline, the sense amplifier, the column precharge and the write driver. Each is one Magic Tcl script under layout/, and signoff/replica_chain.toml and signoff/sense_amp.toml hold them to DRC, LVS and their own row. The views were drawn by doc/layout_png.py from the GDS of signoff's extraction (`make layout-plots`).
+
+![sense amplifier](layout_sense_amp.png) ![replica column](layout_replica_column.png) ![reference replica bitline](layout_replica_reference.png)
