@@ -87,7 +87,7 @@ The read access t_access runs from CLK at 50% to the last Q bit at 50%. It split
 
 ![a read at tt](read_tt.png)
 
-The plot is one read of the rw bench at tt (closing CI run of commit 60822ee, drawn core extracted), drawn by doc/plots.py (`make plots`).
+The plot is one read of the rw bench at tt, drawn by doc/plots.py (`make plots`) from the waveforms of the closing CI run of commit 60822ee (drawn core extracted). The rw bench and every circuit it runs are the same in commit 95f5c53, whose run gave the same access time to 0.1 ps.
 
 ### Wake-up and sleep entry
 
@@ -116,7 +116,7 @@ Every figure below names its run. The replica column, the reference replica bitl
 
 ### Read access by corner
 
-From the closing CI run of commit 60822ee (`signoff run signoff/sram.toml`, bench rw: all 16 rows written and read in both passes of a checkerboard at a 15 ns cycle, Q loaded by a kit flop and 10 fF), on transistors with the drawn core extracted. No circuit or bench of this table has changed since that run. The access is the worst over the reads that toggle every bit.
+From the closing CI run of commit 95f5c53 (`signoff run signoff/sram.toml`, bench rw: all 16 rows written and read in both passes of a checkerboard at a 15 ns cycle, Q loaded by a kit flop and 10 fF), on transistors with the drawn core extracted. The access is the worst over the reads that toggle every bit.
 
 | Corner | Process, VDD, temperature | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) |
 | --- | --- | --- | --- | --- | --- |
@@ -173,12 +173,12 @@ The input latches close on the clock edge, so every latched input needs a hold o
 
 ### Wake-up
 
-From the closing CI run of commit 60822ee (bench wake, transistors, drawn core extracted): wake-up from the edge after which EN rises to the first correct read.
+From the closing CI run of commit 95f5c53 (bench wake, transistors, drawn core extracted): wake-up from the edge after which EN rises to the first correct read.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
 | Wake-up (ns) | 199.5 | 200.8 | 199.1 | 200.3 | 200.2 |
-| First read's access (ns) | 1.53 | 2.81 | 1.17 | 2.34 | 2.23 |
+| First read's access (ns) | 1.53 | 2.81 | 1.17 | 2.34 | 2.24 |
 | Retained bits read wrong | 0 | 0 | 0 | 0 | 0 |
 
 The specification's limit is 250 ns with a 20 MHz clock.
@@ -214,16 +214,16 @@ The fastest code that keeps the bitline margin is 11, but it is only 0.9% faster
 
 ## Supply current
 
-From the closing CI run of commit 60822ee, on transistors with the drawn core extracted. The active current is the macro's VDD current at 20 MHz with reads and writes alternating (bench active, tt). The sleep current is the macro's own VDD current in sleep with the clock running, averaged over whole clock cycles after VVDD has settled (bench wake).
+From the closing CI run of commit 95f5c53, on transistors with the drawn core extracted. The active current is the macro's VDD current at 20 MHz with reads and writes alternating (bench active, tt). The sleep current is the macro's own VDD current in sleep with the clock running, averaged over whole clock cycles after VVDD has settled (bench wake).
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | Active, 20 MHz (uA) | 85.9 | | | | | 200 at tt |
-| Sleep (uA) | 0.145 | 0.119 | 2.39 | 0.117 | 1.80 | 5 at ff_hot |
+| Sleep (uA) | 0.150 | 0.123 | 2.39 | 0.121 | 1.80 | 5 at ff_hot |
 
 ## Noise margin
 
-Read static noise margin without mismatch, bitcell schematic at WL = BL = VDD (bench snm, closing CI run of commit 60822ee). The specification's limit is 120 mV at every corner.
+Read static noise margin without mismatch, bitcell schematic at WL = BL = VDD (bench snm, closing CI run of commit 95f5c53). The specification's limit is 120 mV at every corner.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -231,7 +231,9 @@ Read static noise margin without mismatch, bitcell schematic at WL = BL = VDD (b
 
 ![read butterfly at tt](butterfly_tt.png)
 
-The sense amplifier's offset sigma is 8.65 mV over 40 samples at tt (bench offset, same run; limit 10 mV), and 8.16 to 8.67 mV at tt, ss_cold and ff_hot in signoff/sense_amp.toml. Its mean offset is 1.9 mV at tt and 10.3 mV at ss_cold, from SAEB coupling in the drawn cell. No read depends on it, since the bitlines reach full swing before SAE.
+The butterfly is the tt run of the snm bench in the closing CI run of commit 60822ee, drawn by doc/plots.py; the run of commit 95f5c53 gave the same SNM.
+
+The sense amplifier's offset sigma is 8.65 mV over 40 samples at tt (bench offset, the same run; limit 10 mV), and 8.16 to 8.67 mV at tt, ss_cold and ff_hot in signoff/sense_amp.toml. Its mean offset is 1.9 mV at tt and 10.3 mV at ss_cold, from SAEB coupling in the drawn cell. No read depends on it, since the bitlines reach full swing before SAE.
 
 ## Real-number model
 
@@ -246,15 +248,15 @@ model/sram16x16.sv is a SystemVerilog model of the macro with its pins, its stor
 | SA_OFFSET | V | offset staircase of one sense amplifier, magnitude |
 | T_SAE_Q_RISE, T_SAE_Q_FALL | ns | read-path deck, SAE to the slowest rising and falling Q, each into a kit flop and 10 fF |
 
-The model bench compares the model with the macro on transistors over one write and two reads that move every bit of Q (doc/notes/model-agreement.md). The figures below are from `signoff sim signoff/sram.toml model` at the five corners (run build/model-c5 of 2026-12-24, drawn core extracted); the limit of the error is 10%.
+The model bench compares the model with the macro on transistors over one write and two reads that move every bit of Q (doc/notes/model-agreement.md). The figures below are from the model bench in the closing CI run of commit 95f5c53 (drawn core extracted); the limit of the error is 10%.
 
 | Corner | Model access (ns) | Transistors (ns) | Error (%) |
 | --- | --- | --- | --- |
 | tt | 1.538 | 1.534 | 0.29 |
 | ss_cold | 2.831 | 2.837 | 0.45 |
 | ff_hot | 1.149 | 1.177 | 2.34 |
-| sf_cold | 2.378 | 2.379 | 0.10 |
-| fs_hot | 2.316 | 2.235 | 3.60 |
+| sf_cold | 2.378 | 2.379 | 0.11 |
+| fs_hot | 2.316 | 2.235 | 3.61 |
 
 The logic bench (benches/logic_tb.sv, doc/notes/logic-bench.md) checks the model's function, wake-up staging, refused accesses, sleep entry with an access in flight, EN low for one, two and three edges, retention, RST_N and a March C- over all 256 bits, with the budgets as its timing.
 

@@ -16,3 +16,20 @@ Each ngspice run is single-threaded, so the wall time of a run is about its CPU 
 The whole run took 28.9 minutes of wall time and 165 CPU minutes, of which `signoff run signoff/sram.toml` spent 1528 s in its spec check. The run before it, of commit 2b2bd71 with the same benches, took 23.5 minutes and 134 CPU minutes (rw 10.6 to 12.4 minutes, wake 6.8 to 7.6 minutes), so the per-run times vary by about a quarter with the load on the machine. The planted faults add little: the bitcell fault reruns snm at five corners and the layout fault reruns LVS.
 
 A whole-macro run (rw, wake or active) holds about 3.1 GB from the start of the transient, in the schematic as much as with the drawn cells extracted. The first closing CI run let signoff start eight simulations at once, so five rw, five wake and the active run competed for 24 GB, and the kernel ended four rw runs (exit code -9), which signoff reported as runs that gave no value. The Makefile now passes `-j` with at most six, which holds 19 GB at the worst.
+
+## Closing CI run of commit 95f5c53
+
+`bash .ci/run` in a clean clone with an empty HOME took 37.2 minutes of wall time and 206 CPU minutes on the 8-core machine. The Makefile now runs signoff/replica_chain.toml and signoff/sense_amp.toml with one core each beside signoff/sram.toml with six, so the drawn blocks' runs (done after 3 and 17 minutes) no longer add to the wall time. The macro's spec check took 30.0 minutes and its faults check 6.7 minutes. Per-run times below are read from the run folders' file times, so they include the load of eight simulations on eight cores.
+
+| Bench | Runs | Per run | CPU in CI |
+| --- | --- | --- | --- |
+| rw | 5 | 14.2 to 16.8 min | 76.1 min |
+| wake, 12 sleep cycles | 5 | 6.1 to 7.0 min | 32.6 min |
+| active | 1 | 5.3 min | 5.3 min |
+| model | 5 | 2.1 to 2.7 min | 12.3 min |
+| mc | 40 | 46 to 94 s | 44.6 min |
+| offset | 40 | 6 to 11 s | 5.1 min |
+| flow | 1 | 79 s | 1.3 min |
+| logic, snm | 6 | 1 to 2 s | 0.1 min |
+
+The model bench and its planted fault added about 25 CPU minutes and most of the faults check's 6.7 minutes, and the wake bench's shorter sleep (12 cycles in place of 24) took about 16 CPU minutes off. The run missed the aim of 30 minutes by 7 minutes, and stands in signoff/pending as ci_wall_time. Six is the most whole-macro runs that 24 GB holds (3.1 GB each), so the macro's check cannot use all eight cores. The mc runs took nearly twice their time of the 60822ee run (37 s mean) while eight simulations shared the machine.

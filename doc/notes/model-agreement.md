@@ -4,17 +4,17 @@ The model bench (`python3 -m sram16x16.model_bench`, bench `model` in signoff/sr
 
 ## Results
 
-`signoff sim signoff/sram.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/model-c5` (2026-12-24, drawn core extracted in both the block runs and the macro). The macro run of that version ended 30 ns after the last read; the committed sequence ends with the read, which leaves the two reads unchanged.
+From the closing CI run of commit 95f5c53 (`signoff run signoff/sram.toml`, bench model at the five corners, drawn core extracted in both the block runs and the macro). An earlier run of the bench with a 5 ns wake-up (`signoff sim ... model --out build/model-c5`) gave the same figures to 0.1%.
 
 | Corner | CLK to WL (ns) | WL to SAE (ns) | SAE to Q rise / fall (ns) | Model access (ns) | Transistors (ns) | Error (%) |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | 0.495 | 0.709 | 0.334 / 0.310 | 1.538 | 1.534 | 0.29 |
 | ss_cold | 0.863 | 1.301 | 0.667 / 0.557 | 2.831 | 2.837 | 0.45 |
 | ff_hot | 0.398 | 0.511 | 0.240 / 0.222 | 1.149 | 1.177 | 2.34 |
-| sf_cold | 0.769 | 1.022 | 0.587 / 0.481 | 2.378 | 2.379 | 0.10 |
-| fs_hot | 0.711 | 1.110 | 0.495 / 0.486 | 2.316 | 2.235 | 3.60 |
+| sf_cold | 0.769 | 1.022 | 0.587 / 0.481 | 2.378 | 2.379 | 0.11 |
+| fs_hot | 0.711 | 1.110 | 0.495 / 0.486 | 2.316 | 2.235 | 3.61 |
 
-The limit is 10%. The bench takes about 3.2 CPU minutes a corner, 35 to 45 s of them in the block deck and the rest in the macro run.
+The limit is 10%. The bench took 2.1 to 2.7 minutes a corner in CI, about a quarter of it in the block deck and the rest in the macro run. Under the planted fault tests/faults/sae_wire_units.patch the error rose to between 19% and 27% at every corner in the closing CI run's faults check.
 
 ## How the agreement was reached
 
