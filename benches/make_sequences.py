@@ -153,7 +153,7 @@ RW_ROWS = tuple(range(16))
 RW_PERIOD_NS = 15.0
 # one row on each line of both predecoders, A[1:0] and A[3:2]
 WAKE_ROWS = (0, 5, 10, 15)
-# the headers are off 150 ns after EN is sampled at 0, and the sleep current is averaged over the last six of
+# the headers are off 150 ns after EN falls, and the sleep current is averaged over the last six of
 # the twelve sleep cycles, from 800 to 1100 ns
 WAKE_SLEEP_CYCLES = 12
 

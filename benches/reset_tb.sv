@@ -6,6 +6,12 @@ module reset_tb;
   localparam real PERIOD = 15.0;
   localparam real LAUNCH = 2.0;
   localparam real CHECK = 7.5;
+  localparam real VDD = 1.8;
+  localparam real T_CLK_WL = 1.5;
+  localparam real T_WL_SAE = 1.4;
+  localparam real BL_SLOPE = 2.0;
+  localparam real SA_OFFSET = 0.010;
+  localparam real T_SAE_Q = 1.0;
 
   // {READY, SLEEP, HDR_WEAK_N, HDR_MAIN_N, DISCHARGE} of the sequencer's state table
   localparam logic [4:0] ASLEEP  = 5'b01111;
@@ -27,16 +33,16 @@ module reset_tb;
   logic        late_reset_n;
 
   sram16x16 #(
-    .VDD        (1.8),
-    .T_CLK_WL   (1.5),
-    .T_WL_SAE_0 (1.4),
-    .T_WL_SAE_1 (1.4),
-    .T_WL_SAE_2 (1.4),
-    .T_WL_SAE_3 (1.4),
-    .BL_SLOPE   (2.0),
-    .SA_OFFSET  (0.010),
-    .T_SAE_Q_RISE (1.0),
-    .T_SAE_Q_FALL (1.0)
+    .VDD          (VDD),
+    .T_CLK_WL     (T_CLK_WL),
+    .T_WL_SAE_0   (T_WL_SAE),
+    .T_WL_SAE_1   (T_WL_SAE),
+    .T_WL_SAE_2   (T_WL_SAE),
+    .T_WL_SAE_3   (T_WL_SAE),
+    .BL_SLOPE     (BL_SLOPE),
+    .SA_OFFSET    (SA_OFFSET),
+    .T_SAE_Q_RISE (T_SAE_Q),
+    .T_SAE_Q_FALL (T_SAE_Q)
   ) power_up (
     .CLK   (CLK),
     .CEN   (CEN),
@@ -51,16 +57,16 @@ module reset_tb;
   );
 
   sram16x16 #(
-    .VDD        (1.8),
-    .T_CLK_WL   (1.5),
-    .T_WL_SAE_0 (1.4),
-    .T_WL_SAE_1 (1.4),
-    .T_WL_SAE_2 (1.4),
-    .T_WL_SAE_3 (1.4),
-    .BL_SLOPE   (2.0),
-    .SA_OFFSET  (0.010),
-    .T_SAE_Q_RISE (1.0),
-    .T_SAE_Q_FALL (1.0)
+    .VDD          (VDD),
+    .T_CLK_WL     (T_CLK_WL),
+    .T_WL_SAE_0   (T_WL_SAE),
+    .T_WL_SAE_1   (T_WL_SAE),
+    .T_WL_SAE_2   (T_WL_SAE),
+    .T_WL_SAE_3   (T_WL_SAE),
+    .BL_SLOPE     (BL_SLOPE),
+    .SA_OFFSET    (SA_OFFSET),
+    .T_SAE_Q_RISE (T_SAE_Q),
+    .T_SAE_Q_FALL (T_SAE_Q)
   ) late (
     .CLK   (CLK),
     .CEN   (CEN),

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import rw
+from .runs import parse_figures
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,20 +30,9 @@ TESTBENCH = ("rtl/wake_sequencer.sv", "model/sram16x16.sv", "benches/model_tb.sv
 # the settings of the project's other ngspice runs
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 Q_CHANGE = re.compile(r"^q (\S+) (\S+)$")
-
-
-def parse_figures(text):
-    """Every 'name = number' line; a later value of a name replaces an earlier one."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def subcircuits(path):
@@ -207,10 +197,6 @@ def run_model(folder, values):
     return result.stdout
 
 
-def show(name, value):
-    return f"{name} = {value:.4f}" if value is not None else f"{name} = nan"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
@@ -245,22 +231,21 @@ def main(argv=None):
 
     error = agreement(model_access, transistor_access)
     split = min(values["BL_SLOPE"] * values["T_WL_SAE_0"], vdd)
-    print(show("clk_to_wl_ns", values["T_CLK_WL"]))
+    print(rw.show("clk_to_wl_ns", values["T_CLK_WL"], 1))
     for code in range(4):
-        print(show(f"wl_to_sae_code{code}_ns", values[f"T_WL_SAE_{code}"]))
-    print(show("bl_slope_v_per_ns", values["BL_SLOPE"]))
-    print(show("split_at_sae_mv", split * 1000))
-    print(show("sa_offset_mv", values["SA_OFFSET"] * 1000))
-    print(show("sae_to_q_rise_ns", values["T_SAE_Q_RISE"]))
-    print(show("sae_to_q_fall_ns", values["T_SAE_Q_FALL"]))
-    print(show("model_access_ns", rw.worst(model_access)))
+        print(rw.show(f"wl_to_sae_code{code}_ns", values[f"T_WL_SAE_{code}"], 1))
+    print(rw.show("bl_slope_v_per_ns", values["BL_SLOPE"], 1))
+    print(rw.show("split_at_sae_mv", split * 1000, 1))
+    print(rw.show("sa_offset_mv", values["SA_OFFSET"] * 1000, 1))
+    print(rw.show("sae_to_q_rise_ns", values["T_SAE_Q_RISE"], 1))
+    print(rw.show("sae_to_q_fall_ns", values["T_SAE_Q_FALL"], 1))
+    print(rw.show("model_access_ns", rw.worst(model_access), 1))
     print(f"model_bit_errors = {model_errors}")
-    print(show("access_ns", rw.worst(transistor_access)))
+    print(rw.show("access_ns", rw.worst(transistor_access), 1))
     for name in ("clk_to_wl", "wl_to_sae", "sae_to_q"):
-        value = getattr(result, name)
-        print(show(f"macro_{name}_ns", value * 1e9 if value is not None else None))
+        print(rw.show(f"macro_{name}_ns", getattr(result, name)))
     print(f"bit_errors = {result.bit_errors}")
-    print(show("access_error_pct", error))
+    print(rw.show("access_error_pct", error, 1))
     return 0
 
 

@@ -9,17 +9,22 @@ from .waves import MeasureError
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan)\s*$")
 
 
-def log_figures(path):
-    """Every 'name = number' line of one run's log; the last value of a name stands."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
+def parse_figures(text):
+    """Every 'name = number' line of a run's output; the last value of a name stands."""
     figures = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def log_figures(path):
+    """parse_figures of one run's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    return parse_figures(path.read_text(errors="replace"))
 
 
 def collect(folder, log_name, names):
