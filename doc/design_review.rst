@@ -46,7 +46,7 @@ stands in ``signoff/pending``.
      - major
      - Replica bitlines are the real bitline scaled by 2/M with a scaled periphery dummy; fixed capacitance
        is kept small; each stage discharges for at least twice its inverter's delay.
-     - ``mc`` in CI (40 samples at ss_cold). The 300-sample run outside CI is later.
+     - ``mc`` in CI (40 samples at ss_cold); ``make mc-300`` outside CI (``doc/notes/studies.md``).
    * - 5
      - With edge-triggered input registers CLK to WL is 2.1 to 2.8 ns at ss_cold, so meeting the 1.5 ns
        budget would open the previous row.
@@ -63,8 +63,9 @@ stands in ``signoff/pending``.
      - CI's benches multiply to about 4.5 CPU hours with faults on long rows.
      - major
      - Circuit faults aim at short rows; the model bench reads on transistors once; sweeps are make targets.
-     - later: the planted faults are not written yet; CPU time per bench is recorded in
-       ``doc/notes/cpu-time.md``.
+     - The four planted faults, two on short rows (``snm``, ``logic``), one on the model bench and one on
+       ``replica_chain``'s LVS; CPU time per bench in ``doc/notes/cpu-time.md``, where the closing run's
+       37.2 minutes stand against the 30-minute aim (``ci_wall_time`` in ``signoff/pending``).
    * - 8
      - With edge-triggered registers and a kit-like output latch the access reaches 5.0 to 5.3 ns at ss_cold.
      - minor
@@ -74,13 +75,15 @@ stands in ``signoff/pending``.
      - Every trim code above 00 only makes SAE earlier, so the bitline differential can fall below 100 mV.
      - minor
      - The datasheet gives the fastest code that still meets the bitline margin at each corner.
-     - later: the trim sweep of ``mc`` at ss_cold is not run yet.
+     - ``make trim-sweep`` (``doc/notes/trim-sweep.md``): every code keeps at least 1496 mV at ss_cold, and
+       the datasheet's trim table gives code 11 as the fastest.
    * - 10
      - EN raised again during sleep entry: the sequencer has no way back, so the headers turn off, a full
        wake-up follows, and data is valid 300 ns plus the access time after EN rose.
      - major
      - EN sampled at 1 before the headers turn off keeps them on, clears SLEEP and raises READY at that edge.
-     - ``tests/rtl/wake_sequencer_tb.sv`` with EN low for one, two and three sampled edges, run by pytest.
+     - ``tests/rtl/wake_sequencer_tb.sv`` with EN low for one, two and three sampled edges, run by pytest,
+       and the ``logic`` bench on the model with an access at the edge where READY returns.
    * - 11
      - SAE fired about 1.9 ns after the bitline had reached the rail at ss_cold, because a capacitor unit of
        about 23.5 fF was over half of each stage bitline.
