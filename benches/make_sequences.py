@@ -23,6 +23,7 @@ class Sequence:
         self.first_edge_ns = first_edge_ns
         self.edges = []
         names = ["en", "rst_n", "cen", "wen"] + [f"a{k}" for k in range(4)] + [f"d{k}" for k in range(WIDTH)]
+        names += ["trim0", "trim1"]
         self.levels = {name: [(0.0, int(name in ("cen", "wen")))] for name in names}
         self.set(RESET_END_NS, rst_n=1)
         self.accesses = []
@@ -64,6 +65,11 @@ class Sequence:
         self.accesses.append((at, address, False, word, timed, period))
         self.last_q = word
         return at
+
+    def trim(self, code, after_ns):
+        """TRIM[1:0] moves after_ns past the last edge; the access of that edge must have ended by then, because
+        the replica chain times its pulse."""
+        self.set(self.edges[-1] + after_ns, trim0=code & 1, trim1=code >> 1 & 1)
 
     def wake(self, period=WAKE_PERIOD_NS):
         """Edge 0 with EN rising just after it, then the three wake-up edges."""
@@ -121,18 +127,22 @@ class Sequence:
         lines.append(f"#({self.end_ns() - now:.4f});")
         Path(path).write_text("\n".join(lines) + "\n")
 
+    def level_at(self, name, time):
+        return [level for at, level in self.levels[name] if at <= time][-1]
+
     def write_accesses(self, path, margin_ns=1.0):
-        lines = ["edge_ns,sample_ns,row,write,word,timed"]
-        lines += [f"{at:.4f},{at + period - margin_ns:.4f},{row},{int(write)},{word:04X},{int(timed)}"
+        lines = ["edge_ns,sample_ns,row,write,word,timed,trim"]
+        lines += [f"{at:.4f},{at + period - margin_ns:.4f},{row},{int(write)},{word:04X},{int(timed)},"
+                  f"{self.level_at('trim1', at)}{self.level_at('trim0', at)}"
                   for at, row, write, word, timed, period in self.accesses]
         Path(path).write_text("\n".join(lines) + "\n")
 
 
 def verilog_name(name):
-    """Pin of the model: a0 is A[0], d12 is D[12], the rest keep their upper-case names."""
-    for bus in ("a", "d"):
-        if name[0] == bus and name[1:].isdigit():
-            return f"{bus.upper()}[{name[1:]}]"
+    """Pin of the model: a0 is A[0], d12 is D[12], trim1 is TRIM[1], the rest keep their upper-case names."""
+    for bus in ("a", "d", "trim"):
+        if name.startswith(bus) and name[len(bus):].isdigit():
+            return f"{bus.upper()}[{name[len(bus):]}]"
     return name.upper()
 
 
@@ -153,9 +163,11 @@ RW_ROWS = tuple(range(16))
 RW_PERIOD_NS = 15.0
 # one row on each line of both predecoders, A[1:0] and A[3:2]
 WAKE_ROWS = (0, 5, 10, 15)
-# the headers are off 150 ns after EN falls, and the sleep current is averaged over the last six of
-# the twelve sleep cycles, from 800 to 1100 ns
+# the headers are off 150 ns after EN falls; the sleep current is averaged at code 00 from 800 to 950 ns,
+# and at code 11 from 1000 to 1100 ns over the last two of the twelve sleep cycles, the code having moved
+# at 975 ns; it returns to 00 before the wake-up
 WAKE_SLEEP_CYCLES = 12
+WAKE_TRIM_CYCLES = 3
 
 
 def rw(period):
@@ -190,8 +202,11 @@ def wake(sleep_cycles):
     sequence.read(WAKE_PERIOD_NS, WAKE_ROWS[1], words[1])
     last = sequence.idle(WAKE_PERIOD_NS)
     sequence.set(last + HOLD_NS, en=0)
-    for _ in range(sleep_cycles):
+    for cycle in range(sleep_cycles):
         sequence.idle(WAKE_PERIOD_NS)
+        if cycle == sleep_cycles - WAKE_TRIM_CYCLES - 1:
+            sequence.trim(3, WAKE_PERIOD_NS / 2)
+    sequence.trim(0, WAKE_PERIOD_NS / 2)
     sequence.accesses.clear()
     sequence.wake()
     for row, word in zip(WAKE_ROWS, words):
@@ -200,15 +215,16 @@ def wake(sleep_cycles):
     return sequence
 
 
-# one write and two reads that toggle every bit; row 9 holds 0 from the start, and rows 6 and 9 differ in every
-# address bit. The wake-up edges come 15 ns apart, the shortest cycle of the macro's benches, because the
-# sequencer feeds the slow HDR_MAIN_N back into its next state (doc/notes/pin-timing.md), and the first access
-# waits 45 ns after the main header turns on, so VVDD has settled.
+# reads that toggle every bit, each in the cycle after a write, of the written row and of another row, at
+# code 00 and at the fastest code 11; rows 9 and 3 hold 0 from the start and the rows written in between
+# differ from the rows read, so a read of the wrong row is seen. The wake-up edges come 15 ns apart, the
+# shortest cycle of the macro's benches, and the first access waits 45 ns after the main header turns on,
+# so VVDD has settled.
 MODEL_FIRST_EDGE_NS = 25.0
 MODEL_WAKE_PERIOD_NS = 15.0
 MODEL_SETTLE_NS = 30.0
 MODEL_PERIOD_NS = 15.0
-MODEL_PRELOAD = {9: 0x0000}
+MODEL_PRELOAD = {9: 0x0000, 3: 0x0000}
 
 
 def model():
@@ -216,7 +232,13 @@ def model():
     sequence.wake(MODEL_WAKE_PERIOD_NS)
     sequence.access(MODEL_SETTLE_NS, 6, True, 0xFFFF)
     sequence.read(MODEL_PERIOD_NS, 6, 0xFFFF)
+    sequence.access(MODEL_PERIOD_NS, 12, True, 0xFFFF)
     sequence.read(MODEL_PERIOD_NS, 9, 0x0000)
+    sequence.trim(3, MODEL_PERIOD_NS / 2)
+    sequence.access(MODEL_PERIOD_NS, 5, True, 0xFFFF)
+    sequence.read(MODEL_PERIOD_NS, 5, 0xFFFF)
+    sequence.access(MODEL_PERIOD_NS, 10, True, 0xFFFF)
+    sequence.read(MODEL_PERIOD_NS, 3, 0x0000)
     return sequence
 
 

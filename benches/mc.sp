@@ -1,8 +1,5 @@
 sram16x16 SAE timing under mismatch: MDRBD chain, single replica bitline and one column read
 
-.param trim=0
-.param trim0={(trim == 1 || trim == 3) ? vdd : 0}
-.param trim1={(trim >= 2) ? vdd : 0}
 .include ../spice/replica_chain.spice
 .include ../spice/replica_single.spice
 .include ../spice/io_column.spice
@@ -11,13 +8,18 @@ vdd vdd 0 {vdd}
 vvvdd vvdd 0 {vdd}
 vbl_low bl_low 0 {vdd - 0.2}
 
-* stimulus through kit buffers, 200 ps edges
-vwl wl_in 0 pwl(0 0 2.2n 0 2.4n {vdd} 8n {vdd} 8.2n 0)
-vpre pre_in 0 pwl(0 0 2n 0 2.2n {vdd} 8n {vdd} 8.2n 0)
+* stimulus through kit buffers, 200 ps edges: four accesses 12 ns apart, one at each trim code from 00
+* to 11, so every sample meets all four codes with one draw of its devices. The code steps while the
+* bitlines precharge; the chain resets stage by stage and SAE falls late, so the bitlines need about 7 ns
+* at ss_cold to recover from the sense amplifiers' charge before the next access
+vwl wl_in 0 pwl(0 0 2.2n 0 2.4n {vdd} 5.2n {vdd} 5.4n 0 14.2n 0 14.4n {vdd} 17.2n {vdd} 17.4n 0 26.2n 0
++ 26.4n {vdd} 29.2n {vdd} 29.4n 0 38.2n 0 38.4n {vdd} 41.2n {vdd} 41.4n 0)
+vpre pre_in 0 pwl(0 0 2n 0 2.2n {vdd} 5.2n {vdd} 5.4n 0 14n 0 14.2n {vdd} 17.2n {vdd} 17.4n 0 26n 0
++ 26.2n {vdd} 29.2n {vdd} 29.4n 0 38n 0 38.2n {vdd} 41.2n {vdd} 41.4n 0)
 xbuf_pre pre_in 0 0 vvdd vvdd pre_n sky130_fd_sc_hd__buf_2
 xbuf_rpre pre_in 0 0 vdd vdd rpre_n sky130_fd_sc_hd__buf_2
-vtrim0 trim0_in 0 {trim0}
-vtrim1 trim1_in 0 {trim1}
+vtrim0 trim0_in 0 pwl(0 0 9n 0 9.2n {vdd} 21n {vdd} 21.2n 0 33n 0 33.2n {vdd})
+vtrim1 trim1_in 0 pwl(0 0 21n 0 21.2n {vdd})
 xbuf_trim0 trim0_in 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbuf_trim1 trim1_in 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 
@@ -30,7 +32,7 @@ cwl0 wl0 0 28f
 crwl rwl 0 30f
 crwl_single rwl_single 0 30f
 
-* timing chains, the chain at the trim code
+* timing chains
 xchain rwl rpre_n trim0 trim1 sae vdd vvdd 0 replica_chain
 xsingle rwl_single rpre_n sae_single vdd vvdd 0 replica_single
 
@@ -274,54 +276,129 @@ cso_single16 so_single16 0 5f
 csob_single16 sob_single16 0 5f
 csae_single_end sae_single16 0 10f
 
-.tran 5p 9n
+* a 10 ps step limit keeps SAE within 0.4% of a 5 ps run at ss_cold and ff_hot (doc/notes/step-control.md)
+.tran 10p 41.5n 0 10p
 .save v(vdd) v(rwl) v(rwl_single) v(sae16) v(sae_single16) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(so_a) v(sob_a)
-+ v(so_b) v(sob_b) v(xsingle.rbl)
++ v(so_b) v(sob_b) v(xsingle.rbl) v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4)
 
 .control
 run
 let half = v(vdd)[0] * 0.5
-meas tran sae trig v(rwl) val=$&half rise=1 targ v(sae16) val=$&half rise=1
 meas tran sae_single trig v(rwl_single) val=$&half rise=1 targ v(sae_single16) val=$&half rise=1
-meas tran fire when v(sae16)=$&half rise=1
-meas tran bl_a_fire find v(bl_a) at=$&fire
-meas tran blb_a_fire find v(blb_a) at=$&fire
-meas tran bl_b_fire find v(bl_b) at=$&fire
-meas tran blb_b_fire find v(blb_b) at=$&fire
-meas tran so_a_end find v(so_a) at=7.5n
-meas tran sob_a_end find v(sob_a) at=7.5n
-meas tran so_b_end find v(so_b) at=7.5n
-meas tran sob_b_end find v(sob_b) at=7.5n
-meas tran reference_min_v min v(xsingle.rbl) from=2n to=8n
-let sae_ns = sae * 1e9
+meas tran reference_min_v min v(xsingle.rbl) from=2n to=5n
 let sae_single_ns = sae_single * 1e9
 
-* signed split in the direction each stored value must give; a wrong-way split is negative
-let split_one_mv = (bl_a_fire - blb_a_fire) * 1000
-let split_zero_mv = (blb_b_fire - bl_b_fire) * 1000
-let bl_diff_mv = split_one_mv
-if split_zero_mv < bl_diff_mv
-  let bl_diff_mv = split_zero_mv
-end
-let low_at_sae_v = blb_a_fire
-if bl_b_fire > low_at_sae_v
-  let low_at_sae_v = bl_b_fire
+* each code's access; a measure that fails keeps its old value, so each is cleared before it is taken
+let code = 0
+while code < 4
+  let access = code + 1
+  let start = 2n + code * 12n
+  let check = 5n + code * 12n
+  let sae = -1
+  let fire = -1
+  let bl_a_fire = 0
+  let blb_a_fire = 0
+  let bl_b_fire = 0
+  let blb_b_fire = 0
+  meas tran sae trig v(rwl) val=$&half rise=$&access targ v(sae16) val=$&half rise=$&access
+  meas tran fire when v(sae16)=$&half rise=$&access
+  meas tran bl_a_fire find v(bl_a) at=$&fire
+  meas tran blb_a_fire find v(blb_a) at=$&fire
+  meas tran bl_b_fire find v(bl_b) at=$&fire
+  meas tran blb_b_fire find v(blb_b) at=$&fire
+  meas tran so_a_end find v(so_a) at=$&check
+  meas tran sob_a_end find v(sob_a) at=$&check
+  meas tran so_b_end find v(so_b) at=$&check
+  meas tran sob_b_end find v(sob_b) at=$&check
+  meas tran bl_a_start find v(bl_a) at=$&start
+  meas tran blb_a_start find v(blb_a) at=$&start
+  meas tran bl_b_start find v(bl_b) at=$&start
+  meas tran blb_b_start find v(blb_b) at=$&start
+  meas tran rbl1_start find v(xchain.rbl1) at=$&start
+  meas tran rbl2_start find v(xchain.rbl2) at=$&start
+  meas tran rbl3_start find v(xchain.rbl3) at=$&start
+  meas tran rbl4_start find v(xchain.rbl4) at=$&start
+
+  * signed split in the direction each stored value must give; a wrong-way split is negative
+  let split_one_mv = (bl_a_fire - blb_a_fire) * 1000
+  let split_zero_mv = (blb_b_fire - bl_b_fire) * 1000
+  let split_mv = split_one_mv
+  if split_zero_mv < split_mv
+    let split_mv = split_zero_mv
+  end
+  let low_v = blb_a_fire
+  if bl_b_fire > low_v
+    let low_v = bl_b_fire
+  end
+
+  * column and replica bitlines before the access, which must have recovered from the last one
+  let start_v = bl_a_start
+  let start_v = blb_a_start < start_v ? blb_a_start : start_v
+  let start_v = bl_b_start < start_v ? bl_b_start : start_v
+  let start_v = blb_b_start < start_v ? blb_b_start : start_v
+  let start_v = rbl1_start < start_v ? rbl1_start : start_v
+  let start_v = rbl2_start < start_v ? rbl2_start : start_v
+  let start_v = rbl3_start < start_v ? rbl3_start : start_v
+  let start_v = rbl4_start < start_v ? rbl4_start : start_v
+
+  * column a must read 1 and column b 0; an access whose SAE never fired reads wrong on all four
+  let errors = 0
+  if sae < 0
+    let errors = 4
+  end
+  if so_a_end < half
+    let errors = errors + 1
+  end
+  if sob_a_end > half
+    let errors = errors + 1
+  end
+  if sob_b_end < half
+    let errors = errors + 1
+  end
+  if so_b_end > half
+    let errors = errors + 1
+  end
+
+  if code = 0
+    let sae_ns = sae * 1e9
+    let bl_diff_mv = split_mv
+    let split_one_code0_mv = split_one_mv
+    let split_zero_code0_mv = split_zero_mv
+    let low_at_sae_v = low_v
+    let read_errors = errors
+    let precharge_low_v = start_v
+  end
+  if code = 1
+    let sae_code1_ns = sae * 1e9
+    let bl_diff_code1_mv = split_mv
+    let read_errors_code1 = errors
+  end
+  if code = 2
+    let sae_code2_ns = sae * 1e9
+    let bl_diff_code2_mv = split_mv
+    let read_errors_code2 = errors
+  end
+  if code = 3
+    let sae_code3_ns = sae * 1e9
+    let bl_diff_code3_mv = split_mv
+    let read_errors_code3 = errors
+  end
+  if start_v < precharge_low_v
+    let precharge_low_v = start_v
+  end
+  let code = code + 1
 end
 
-* column a must read 1 and column b 0
-let read_errors = 0
-if so_a_end < half
-  let read_errors = read_errors + 1
+* smallest step of SAE between adjacent codes, signed, so a code that is slower than the one below is negative
+let trim_step_min_ps = (sae_ns - sae_code1_ns) * 1000
+if (sae_code1_ns - sae_code2_ns) * 1000 < trim_step_min_ps
+  let trim_step_min_ps = (sae_code1_ns - sae_code2_ns) * 1000
 end
-if sob_a_end > half
-  let read_errors = read_errors + 1
+if (sae_code2_ns - sae_code3_ns) * 1000 < trim_step_min_ps
+  let trim_step_min_ps = (sae_code2_ns - sae_code3_ns) * 1000
 end
-if sob_b_end < half
-  let read_errors = read_errors + 1
-end
-if so_b_end > half
-  let read_errors = read_errors + 1
-end
-print sae_ns sae_single_ns bl_diff_mv split_one_mv split_zero_mv low_at_sae_v read_errors reference_min_v
+print sae_ns sae_single_ns bl_diff_mv split_one_code0_mv split_zero_code0_mv low_at_sae_v read_errors reference_min_v
+print sae_code1_ns sae_code2_ns sae_code3_ns bl_diff_code1_mv bl_diff_code2_mv bl_diff_code3_mv
+print read_errors_code1 read_errors_code2 read_errors_code3 trim_step_min_ps precharge_low_v
 .endc
 .end

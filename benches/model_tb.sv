@@ -5,6 +5,7 @@ module model_tb;
   logic        CLK, CEN, WEN, EN, RST_N;
   logic [3:0]  A;
   logic [15:0] D;
+  logic [1:0]  TRIM;
   logic [15:0] Q;
   logic        READY;
 
@@ -20,7 +21,7 @@ module model_tb;
     .EN    (EN),
     .RST_N (RST_N),
     .READY (READY),
-    .TRIM  (2'b00)
+    .TRIM  (TRIM)
   );
 
   // every change of Q, for the bench's access times

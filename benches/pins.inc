@@ -26,9 +26,11 @@ xbuffer_d12 d12_source 0 0 vbench vbench d12 sky130_fd_sc_hd__buf_2
 xbuffer_d13 d13_source 0 0 vbench vbench d13 sky130_fd_sc_hd__buf_2
 xbuffer_d14 d14_source 0 0 vbench vbench d14 sky130_fd_sc_hd__buf_2
 xbuffer_d15 d15_source 0 0 vbench vbench d15 sky130_fd_sc_hd__buf_2
+xbuffer_trim0 trim0_source 0 0 vbench vbench trim0 sky130_fd_sc_hd__buf_2
+xbuffer_trim1 trim1_source 0 0 vbench vbench trim1 sky130_fd_sc_hd__buf_2
 
 xsram clk cen wen a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 en rst_n ready 0 0 vdd 0 sram16x16
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 en rst_n ready trim0 trim1 vdd 0 sram16x16
 
 xload_q0 0 q0 0 0 vbench vbench load_q0 sky130_fd_sc_hd__dfxtp_1
 xload_q1 0 q1 0 0 vbench vbench load_q1 sky130_fd_sc_hd__dfxtp_1

@@ -15,10 +15,13 @@ vdd vdd 0 {vdd}
 
 .control
 run
-meas tran idd_sleep avg i(vdd) from=800n to=1100n
+* sleep current over whole clock cycles at code 00, and at code 11 once TRIM has moved at 975 ns
+meas tran idd_sleep avg i(vdd) from=800n to=950n
+meas tran idd_sleep_code3 avg i(vdd) from=1000n to=1100n
 meas tran vvdd_sleep max v(xsram.vvdd) from=800n to=1100n
 let idd_sleep_ua = -idd_sleep * 1e6
-print idd_sleep_ua
+let idd_sleep_code3_ua = -idd_sleep_code3 * 1e6
+print idd_sleep_ua idd_sleep_code3_ua
 print vvdd_sleep
 meas tran rbl1_sleep_min_v min v(xsram.xreplica.rbl1) from=800n to=1100n
 meas tran rbl2_sleep_min_v min v(xsram.xreplica.rbl2) from=800n to=1100n

@@ -1,6 +1,7 @@
 """Model bench: block runs give the real-number model its figures, Icarus runs it, and the macro runs on transistors."""
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -168,6 +169,19 @@ def transistor_reads(waves, accesses):
     return access
 
 
+def timed_codes(path):
+    """The trim code of every timed read of a schedule, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(newline="") as stream:
+        rows = [row for row in csv.DictReader(stream) if row.get("write") == "0" and row.get("timed") == "1"]
+    codes = [row.get("trim") for row in rows]
+    if not codes or any(code not in ("00", "01", "10", "11") for code in codes):
+        raise MeasureError(f"{path}: every timed read needs a trim code 00 to 11")
+    return [int(code, 2) for code in codes]
+
+
 def agreement(model, transistor):
     """Largest error of the model's access against the transistors', in percent of the transistors', over the
     timed reads; None where either side left a read untimed."""
@@ -178,8 +192,11 @@ def agreement(model, transistor):
     return max(abs(m - t) / t * 100 for m, t in zip(model, transistor))
 
 
-def run_model(folder, values):
+def run_model(folder, values, corner):
+    """The model's testbench on one corner's parameter set; the set is left in the run folder under the
+    corner's name too, because it holds at that corner only."""
     write_parameters(folder / "model_parameters.svh", values)
+    write_parameters(folder / f"model_parameters_{corner}.svh", values)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     sources = [str(pdk / name) for name in KIT_VERILOG] + [str(ROOT / name) for name in TESTBENCH]
     image = folder / "model_tb.vvp"
@@ -204,8 +221,9 @@ def main(argv=None):
     try:
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not args.folder or not header or not netlist or not math.isfinite(vdd):
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if not args.folder or not header or not netlist or not math.isfinite(vdd) or not corner:
+            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
         folder = Path(args.folder).resolve()
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
 
@@ -217,7 +235,8 @@ def main(argv=None):
 
         # the model on the sequence of the transistor run
         accesses = rw.read_schedule(ROOT / SCHEDULE)
-        model_errors, model_access = model_reads(read_q_changes(run_model(folder, values)), accesses)
+        codes = timed_codes(ROOT / SCHEDULE)
+        model_errors, model_access = model_reads(read_q_changes(run_model(folder, values, corner)), accesses)
 
         # the macro on transistors
         deck = write_deck(MACRO, folder / "macro", header, netlist, kit)
@@ -225,11 +244,18 @@ def main(argv=None):
         waves = rw.read_waves(deck.parent / "model_waves.txt")
         result = rw.measure(waves, accesses)
         transistor_access = transistor_reads(waves, accesses)
+        if len(codes) != len(transistor_access):
+            raise MeasureError(f"{SCHEDULE}: {len(codes)} trim codes for {len(transistor_access)} timed reads")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     error = agreement(model_access, transistor_access)
+    by_code = {}
+    for code, model_read, transistor_read in zip(codes, model_access, transistor_access):
+        by_code.setdefault(code, ([], []))
+        by_code[code][0].append(model_read)
+        by_code[code][1].append(transistor_read)
     split = min(values["BL_SLOPE"] * values["T_WL_SAE_0"], vdd)
     print(rw.show("clk_to_wl_ns", values["T_CLK_WL"], 1))
     for code in range(4):
@@ -245,6 +271,10 @@ def main(argv=None):
     for name in ("clk_to_wl", "wl_to_sae", "sae_to_q"):
         print(rw.show(f"macro_{name}_ns", getattr(result, name)))
     print(f"bit_errors = {result.bit_errors}")
+    for code, (model_reads_of_code, transistor_reads_of_code) in sorted(by_code.items()):
+        print(rw.show(f"model_access_code{code}_ns", rw.worst(model_reads_of_code), 1))
+        print(rw.show(f"access_code{code}_ns", rw.worst(transistor_reads_of_code), 1))
+        print(rw.show(f"access_error_code{code}_pct", agreement(model_reads_of_code, transistor_reads_of_code), 1))
     print(rw.show("access_error_pct", error, 1))
     return 0
 
