@@ -119,9 +119,14 @@ test: check-generated pytest signoff
 STUDIES := build/studies
 STUDY_JOBS ?= 2
 
-# mc at every trim code at the corner of the margin rows, recorded in doc/notes/trim-sweep.md
+# mc with mismatch at ss_cold and ff_hot, every sample at all four trim codes, and the datasheet's trim table;
+# the margin counts six sigmas of the sense amplifier's offset at its limit, 10 mV (doc/notes/trim-sweep.md)
+OFFSET_SIGMA_MV := 10
 trim-sweep: all
-	signoff sim signoff/sram.toml mc --corner ss_cold --at trim=0,1,2,3 -j $(STUDY_JOBS) --out $(STUDIES)/trim-sweep
+	signoff sim signoff/sram.toml mc --corner ss_cold,ff_hot -j $(STUDY_JOBS) --out $(STUDIES)/trim-sweep
+	PYTHONPATH=. $(PYTHON) -m sram16x16.trim_table $(STUDIES)/trim-sweep/spec/mc --corner ss_cold --corner ff_hot \
+	  --offset-sigma-mv $(OFFSET_SIGMA_MV) > $(STUDIES)/trim-sweep/trim_table.md; \
+	  status=$$?; cat $(STUDIES)/trim-sweep/trim_table.md; exit $$status
 
 # read access of the model and the transistors against supply and temperature at tt, for the datasheet
 access-sweep: all
@@ -134,7 +139,7 @@ mismatch-access: all
 
 # the datasheet's SAE histograms and access curves, from the trim sweep and the access sweep
 datasheet-plots:
-	PYTHONPATH=. $(PYTHON) doc/plots.py --sae-runs $(STUDIES)/trim-sweep/spec/mc --sae-prefix ss_cold_trim_0.0 \
+	PYTHONPATH=. $(PYTHON) doc/plots.py --sae-runs $(STUDIES)/trim-sweep/spec/mc --sae-prefix ss_cold \
 	  --supply-runs $(STUDIES)/access-vdd/spec/model --temperature-runs $(STUDIES)/access-temp/spec/model
 
 mc-300: all

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 + v(q12) v(q13) v(q14) v(q15) v(xsram.wl0) v(xsram.wl1) v(xsram.wl2) v(xsram.wl3) v(xsram.wl4) v(xsram.wl5)
 + v(xsram.wl6) v(xsram.wl7) v(xsram.wl8) v(xsram.wl9) v(xsram.wl10) v(xsram.wl11) v(xsram.wl12) v(xsram.wl13)
 + v(xsram.wl14) v(xsram.wl15)
-.tran 25p 155n 0 500p
+.tran 25p 230n 0 500p
 
 .control
 run
