@@ -1,19 +1,20 @@
-sram16x16 replica chain, one access and reset at a trim code
+sram16x16 replica chain, one access and reset at each trim code in turn
 
-.param trim=0
-.param trim0={(trim == 1 || trim == 3) ? vdd : 0}
-.param trim1={(trim >= 2) ? vdd : 0}
 .include ../spice/replica_chain.spice
 
 vdd vdd 0 {vdd}
 vvvdd vvdd 0 {vdd}
 vbl_low bl_low 0 {vdd - 0.2}
 
-* stimulus through kit buffers, 200 ps edges
-vrwl rwl_in 0 pwl(0 0 2.2n 0 2.4n {vdd} 7n {vdd} 7.2n 0)
-vrpre rpre_in 0 pwl(0 0 2n 0 2.2n {vdd} 7n {vdd} 7.2n 0)
-vtrim0 trim0_in 0 {trim0}
-vtrim1 trim1_in 0 {trim1}
+* stimulus through kit buffers, 200 ps edges; one 16 ns access per code, 00, 01, 10, 11
+* the trim bits change 0.5 ns into each period, while the chain is held in reset, and the reset gets the
+* rest of the period because with more read paths on a stage bitline it takes over 4 ns at ss_cold
+vrwl rwl_in 0 pwl(0 0 2.2n 0 2.4n {vdd} 7n {vdd} 7.2n 0 18.2n 0 18.4n {vdd} 23n {vdd} 23.2n 0
++ 34.2n 0 34.4n {vdd} 39n {vdd} 39.2n 0 50.2n 0 50.4n {vdd} 55n {vdd} 55.2n 0)
+vrpre rpre_in 0 pwl(0 0 2n 0 2.2n {vdd} 7n {vdd} 7.2n 0 18n 0 18.2n {vdd} 23n {vdd} 23.2n 0
++ 34n 0 34.2n {vdd} 39n {vdd} 39.2n 0 50n 0 50.2n {vdd} 55n {vdd} 55.2n 0)
+vtrim0 trim0_in 0 pwl(0 0 16.5n 0 16.7n {vdd} 32.5n {vdd} 32.7n 0 48.5n 0 48.7n {vdd})
+vtrim1 trim1_in 0 pwl(0 0 32.5n 0 32.7n {vdd})
 xbuf_rwl rwl_in 0 0 vvdd vvdd rwl sky130_fd_sc_hd__buf_4
 xbuf_rpre rpre_in 0 0 vdd vdd rpre_n sky130_fd_sc_hd__buf_2
 xbuf_trim0 trim0_in 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
@@ -109,14 +110,16 @@ csob16 sob16 0 5f
 * control and output latches at the far end
 csae_end sae16 0 10f
 
-.tran 5p 20n
-.save v(vdd) v(rwl) v(sae16) v(rpre_n) v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5)
+.tran 5p 64n
+.save v(xchain.xcolumn.twl2_1) v(vdd) v(rwl) v(sae16) v(rpre_n) v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5)
 
 .control
 run
 let half = v(vdd)[0] * 0.5
 let low = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9
+
+* code 00, the first access
 meas tran wl_to_sae trig v(rwl) val=$&half rise=1 targ v(sae16) val=$&half rise=1
 meas tran rwl_rise trig v(rwl) val=$&low rise=1 targ v(rwl) val=$&high rise=1
 meas tran rbl1_min min v(xchain.rbl1) from=2n to=7n
@@ -129,9 +132,37 @@ meas tran stage3 trig v(xchain.wl3) val=$&half rise=1 targ v(xchain.wl4) val=$&h
 meas tran stage4 trig v(xchain.wl4) val=$&half rise=1 targ v(xchain.wl5) val=$&half rise=1
 meas tran inverter1 trig v(xchain.rbl1) val=$&half fall=1 targ v(xchain.wl2) val=$&half rise=1
 meas tran reset trig v(rpre_n) val=$&half fall=1 targ v(sae16) val=$&half fall=1
-meas tran rbl_reset_low min v(xchain.rbl4) from=19n to=20n
-meas tran sae_reset max v(sae16) from=19n to=20n
+
+* codes 01, 10 and 11
+meas tran wl_to_sae_01 trig v(rwl) val=$&half rise=2 targ v(sae16) val=$&half rise=2
+meas tran wl_to_sae_10 trig v(rwl) val=$&half rise=3 targ v(sae16) val=$&half rise=3
+meas tran wl_to_sae_11 trig v(rwl) val=$&half rise=4 targ v(sae16) val=$&half rise=4
+
+* reset at every code, and restored before each following access and at the end
+meas tran reset_01 trig v(rpre_n) val=$&half fall=2 targ v(sae16) val=$&half fall=2
+meas tran reset_10 trig v(rpre_n) val=$&half fall=3 targ v(sae16) val=$&half fall=3
+meas tran reset_11 trig v(rpre_n) val=$&half fall=4 targ v(sae16) val=$&half fall=4
+meas tran rbl_reset_low_1 min v(xchain.rbl4) from=15n to=16n
+meas tran rbl_reset_low_2 min v(xchain.rbl4) from=31n to=32n
+meas tran rbl_reset_low_3 min v(xchain.rbl4) from=47n to=48n
+meas tran rbl_reset_low_4 min v(xchain.rbl4) from=63n to=64n
+meas tran sae_reset_1 max v(sae16) from=15n to=16n
+meas tran sae_reset_2 max v(sae16) from=31n to=32n
+meas tran sae_reset_3 max v(sae16) from=47n to=48n
+meas tran sae_reset_4 max v(sae16) from=63n to=64n
+
+* trim row against its stage row, stage 2 at code 11
+meas tran twl_lag trig v(xchain.wl2) val=$&half rise=4 targ v(xchain.xcolumn.twl2_1) val=$&half rise=2
+
 let wl_to_sae_ns = wl_to_sae * 1e9
+let wl_to_sae_01_ns = wl_to_sae_01 * 1e9
+let wl_to_sae_10_ns = wl_to_sae_10 * 1e9
+let wl_to_sae_11_ns = wl_to_sae_11 * 1e9
+let steps = vector(3)
+let steps[0] = wl_to_sae - wl_to_sae_01
+let steps[1] = wl_to_sae_01 - wl_to_sae_10
+let steps[2] = wl_to_sae_10 - wl_to_sae_11
+let trim_step_min_ps = vecmin(steps) * 1e12
 let rwl_edge_ps = rwl_rise * 1e12
 let rbl1_min_v = rbl1_min
 let rbl2_min_v = rbl2_min
@@ -144,9 +175,27 @@ let stage_ps[2] = stage3 * 1e12
 let stage_ps[3] = stage4 * 1e12
 let inverter1_ps = inverter1 * 1e12
 let reset_ns = reset * 1e9
-let reset_rbl_v = rbl_reset_low
-let reset_sae_v = sae_reset
-print wl_to_sae_ns rwl_edge_ps rbl1_min_v rbl2_min_v rbl3_min_v rbl4_min_v inverter1_ps reset_ns reset_rbl_v reset_sae_v
+let resets = vector(4)
+let resets[0] = reset
+let resets[1] = reset_01
+let resets[2] = reset_10
+let resets[3] = reset_11
+let reset_max_ns = vecmax(resets) * 1e9
+let twl_lag_ps = twl_lag * 1e12
+let reset_rbl = vector(4)
+let reset_rbl[0] = rbl_reset_low_1
+let reset_rbl[1] = rbl_reset_low_2
+let reset_rbl[2] = rbl_reset_low_3
+let reset_rbl[3] = rbl_reset_low_4
+let reset_rbl_v = vecmin(reset_rbl)
+let reset_sae = vector(4)
+let reset_sae[0] = sae_reset_1
+let reset_sae[1] = sae_reset_2
+let reset_sae[2] = sae_reset_3
+let reset_sae[3] = sae_reset_4
+let reset_sae_v = vecmax(reset_sae)
+print wl_to_sae_ns wl_to_sae_01_ns wl_to_sae_10_ns wl_to_sae_11_ns trim_step_min_ps twl_lag_ps
+print rwl_edge_ps rbl1_min_v rbl2_min_v rbl3_min_v rbl4_min_v inverter1_ps reset_ns reset_max_ns reset_rbl_v reset_sae_v
 print stage_ps
 .endc
 .end

@@ -1,47 +1,99 @@
-sram16x16 replica chain in sleep, VVDD collapsed and replica precharge held on
+sram16x16 replica chain in sleep and through the VVDD ramp, replica precharge held on, trim code 11
 
 .include ../spice/replica_chain.spice
 
 vdd vdd 0 {vdd}
-vvvdd vvdd 0 0
 
-* rwl held by its clamp, replica precharge gate held low by the always-on gate
-* trim code 11, so every trim wordline follows its stage wordline
+* VVDD collapsed, then the header's ramp; SLEEP stays high through both, as in a wake-up before READY
+vvvdd vvdd 0 pwl(0 0 200n 0 240n {vdd})
+
+* RWL as the decoder makes it: the always-on enable gate, the replica NAND and driver on VVDD, the clamp
 vlow low_in 0 0
 vhigh high_in 0 {vdd}
-xclamp_rwl low_in 0 0 vdd vdd rwl sky130_fd_sc_hd__buf_2
+xbuf_sleep high_in 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
+xbuf_wlen low_in 0 0 vvdd vvdd wlen sky130_fd_sc_hd__buf_2
+xenable wlen sleep wlen_g vdd 0 wlen_gate
+xgatereplica vvdd vvdd wlen_g replica_n vvdd 0 row_gate
+xdriverreplica replica_n rwl vvdd 0 wl_driver
+xclampreplica rwl sleep 0 wl_clamp
+crwl rwl 0 32f
+
+* replica precharge gate held low by the always-on gate; code 11, so every trim wordline is joined to its stage's
 xbuf_rpre low_in 0 0 vdd vdd rpre_n sky130_fd_sc_hd__buf_2
 xbuf_trim0 high_in 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbuf_trim1 high_in 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-crwl rwl 0 32f
 
 xchain rwl rpre_n trim0 trim1 sae vdd vvdd 0 replica_chain
 csae sae 0 90f
 
-.tran 1n 400n
-.save v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(rwl) v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5)
-+ v(xchain.xcolumn.twl1_1) v(xchain.xcolumn.twl2_1) v(xchain.xcolumn.twl3_1) v(xchain.xcolumn.twl4_1) v(xchain.xcolumn.twl4_3) v(sae) i(vdd)
+.tran 0.5n 320n
+.save v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(rwl) v(replica_n)
++ v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5) i(vdd)
++ v(xchain.xcolumn.twl1_1) v(xchain.xcolumn.twl2_1) v(xchain.xcolumn.twl3_1) v(xchain.xcolumn.twl4_1)
 
 .control
 run
-let rbl_low = vecmin(v(xchain.rbl1))
-let rbl_low = rbl_low < vecmin(v(xchain.rbl2)) ? rbl_low : vecmin(v(xchain.rbl2))
-let rbl_low = rbl_low < vecmin(v(xchain.rbl3)) ? rbl_low : vecmin(v(xchain.rbl3))
-let rbl_low = rbl_low < vecmin(v(xchain.rbl4)) ? rbl_low : vecmin(v(xchain.rbl4))
-let wl_high = vecmax(v(rwl))
-let wl_high = wl_high > vecmax(v(xchain.wl2)) ? wl_high : vecmax(v(xchain.wl2))
-let wl_high = wl_high > vecmax(v(xchain.wl3)) ? wl_high : vecmax(v(xchain.wl3))
-let wl_high = wl_high > vecmax(v(xchain.wl4)) ? wl_high : vecmax(v(xchain.wl4))
-let wl_high = wl_high > vecmax(v(xchain.wl5)) ? wl_high : vecmax(v(xchain.wl5))
-let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl1_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl1_1))
-let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl2_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl2_1))
-let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl3_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl3_1))
-let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl4_1)) ? wl_high : vecmax(v(xchain.xcolumn.twl4_1))
-let wl_high = wl_high > vecmax(v(xchain.xcolumn.twl4_3)) ? wl_high : vecmax(v(xchain.xcolumn.twl4_3))
-meas tran idd_avg avg i(vdd) from=100n to=400n
-let rbl_sleep_min_v = rbl_low
-let rwl_sleep_max_v = wl_high
-let idd_chain_ua = -idd_avg * 1e6
-print rbl_sleep_min_v rwl_sleep_max_v idd_chain_ua
+
+* window 1 is sleep, window 2 the ramp and its settling
+foreach window 1 2
+  set from = 100n
+  set to = 200n
+  if $window = 2
+    set from = 200n
+    set to = 320n
+  end
+  let rbl_low = 10
+  foreach line rbl1 rbl2 rbl3 rbl4
+    meas tran low min v(xchain.$line) from=$from to=$to
+    let rbl_low = low lt rbl_low ? low : rbl_low
+  end
+  let wl_high = -10
+  foreach line rwl xchain.wl2 xchain.wl3 xchain.wl4 xchain.wl5
+    meas tran high max v($line) from=$from to=$to
+    let wl_high = high gt wl_high ? high : wl_high
+  end
+
+  * highest trim wordline, and how far one gets above its stage wordline; the extracted column names only the
+  * first trim row of each stage, whose gate is the same as the other two
+  let twl_high = -10
+  let twl_above = -10
+  let gap = v(xchain.xcolumn.twl1_1) - v(rwl)
+  meas tran high max v(xchain.xcolumn.twl1_1) from=$from to=$to
+  meas tran above max gap from=$from to=$to
+  let twl_high = high gt twl_high ? high : twl_high
+  let twl_above = above gt twl_above ? above : twl_above
+  let gap = v(xchain.xcolumn.twl2_1) - v(xchain.wl2)
+  meas tran high max v(xchain.xcolumn.twl2_1) from=$from to=$to
+  meas tran above max gap from=$from to=$to
+  let twl_high = high gt twl_high ? high : twl_high
+  let twl_above = above gt twl_above ? above : twl_above
+  let gap = v(xchain.xcolumn.twl3_1) - v(xchain.wl3)
+  meas tran high max v(xchain.xcolumn.twl3_1) from=$from to=$to
+  meas tran above max gap from=$from to=$to
+  let twl_high = high gt twl_high ? high : twl_high
+  let twl_above = above gt twl_above ? above : twl_above
+  let gap = v(xchain.xcolumn.twl4_1) - v(xchain.wl4)
+  meas tran high max v(xchain.xcolumn.twl4_1) from=$from to=$to
+  meas tran above max gap from=$from to=$to
+  let twl_high = high gt twl_high ? high : twl_high
+  let twl_above = above gt twl_above ? above : twl_above
+
+  meas tran idd_avg avg i(vdd) from=$from to=$to
+  if $window = 1
+    let rbl_sleep_min_v = rbl_low
+    let rwl_sleep_max_v = wl_high
+    let twl_sleep_max_v = twl_high
+    let twl_sleep_above_v = twl_above
+    let idd_chain_ua = -idd_avg * 1e6
+  else
+    let rbl_ramp_min_v = rbl_low
+    let rwl_ramp_max_v = wl_high
+    let twl_ramp_max_v = twl_high
+    let twl_ramp_above_v = twl_above
+    let idd_ramp_ua = -idd_avg * 1e6
+  end
+end
+print rbl_sleep_min_v rwl_sleep_max_v twl_sleep_max_v twl_sleep_above_v idd_chain_ua
+print rbl_ramp_min_v rwl_ramp_max_v twl_ramp_max_v twl_ramp_above_v idd_ramp_ua
 .endc
 .end

@@ -1,5 +1,6 @@
-# trim wordline gate in the strip beside a replica row: nand2 and inverter on the row's rails and well; the
-# trim input and the output leave on the left edge, and the stage wordline drops onto the gate pad from above
+# trim wordline gate in the strip beside a replica row: a transmission gate from the stage wordline, the idle
+# hold and the trim bit's inverter on the row's rails and well; the trim input and the output leave on the left
+# edge, and the stage wordline drops onto its pad from above
 file delete -force replica_trim_gate.mag
 cellname create replica_trim_gate
 load replica_trim_gate
@@ -23,66 +24,69 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# nand2, the trim input on the left gate, the stack node and VDD split over two contacts
-device nfet_01v8 nand_trim 0.50 0.445 w 0.42 l 0.15
-device nfet_01v8 nand_wordline 1.28 0.445 w 0.42 l 0.15
-device pfet_01v8 nand_trim_pullup 0.50 1.935 w 0.42 l 0.15
-device pfet_01v8 nand_wordline_pullup 1.28 1.935 w 0.42 l 0.15
-rect ndiff 0.865 0.235 0.915 0.655
-rect pdiff 0.865 1.725 0.915 2.145
+# one nmos strip: TWL, gate, WL, gate, TWL, hold, VSS, inverter, TRIM_N
+# WL sits on the shared drain of each gate pair, so an idle gate adds one small drain of each type to it
+device nfet_01v8 pass_0 1.06 0.485 w 0.5 l 0.15
+device nfet_01v8 pass_1 1.50 0.485 w 0.5 l 0.15
+device nfet_01v8 hold 1.94 0.485 w 0.5 l 0.15
+device nfet_01v8 inverter_pulldown 2.38 0.485 w 0.5 l 0.15
 
-# inverter
-device nfet_01v8 inverter_pulldown 2.38 0.445 w 0.42 l 0.15
-device pfet_01v8 inverter_pullup_0 2.38 1.935 w 0.42 l 0.15
-device pfet_01v8 inverter_pullup_1 2.82 1.935 w 0.42 l 0.15
+# pmos of the gate above it on the same columns, and the inverter's pmos on a diffusion of its own
+device pfet_01v8 pass_pullup_0 1.06 1.895 w 0.5 l 0.15
+device pfet_01v8 pass_pullup_1 1.50 1.895 w 0.5 l 0.15
+device pfet_01v8 inverter_pullup 2.82 1.935 w 0.42 l 0.15
 
-# nand gates
-rect poly 0.425 0.6 0.575 1.8
-rect poly 1.205 0.6 1.355 1.8
-rect poly 0.365 0.765 0.635 1.095
-rect poly 1.145 0.765 1.415 1.095
-rect pc 0.415 0.845 0.585 1.015
-rect pc 1.195 0.845 1.365 1.015
-rect li 0.335 0.845 0.665 1.015
-rect li 1.115 0.845 1.445 1.015
-rect mcon 0.415 0.845 0.585 1.015
-rect mcon 1.195 0.845 1.365 1.015
+# TRIM: both nmos gates of the pass gate, contact under the input pad
+rect poly 0.235 0.81 1.575 0.96
+rect poly 0.235 0.795 0.565 1.065
+rect pc 0.315 0.845 0.485 1.015
+rect li 0.315 0.765 0.485 1.095
+rect mcon 0.315 0.845 0.485 1.015
 rect metal1 0 0.815 0.645 1.045
+
+# TRIM to the inverter: metal1 below the pads, contact right of the inverter's gate jog
+rect poly 2.305 0.81 3.265 0.96
+rect poly 2.745 0.81 2.895 1.595
+rect poly 2.745 0.81 3.265 1.08
+rect pc 3.015 0.86 3.185 1.03
+rect li 3.015 0.78 3.185 1.11
+rect mcon 3.015 0.86 3.185 1.03
+rect metal1 0.15 0.33 0.45 1.045
+rect metal1 0.15 0.33 3.215 0.56
+rect metal1 2.985 0.33 3.215 1.09
+
+# TRIM_N: the pmos gates and the hold gate on one bar, contact above the inverter's nmos
+rect poly 0.985 1.25 1.135 1.515
+rect poly 1.425 1.25 1.575 1.515
+rect poly 1.865 0.8 2.015 1.4
+rect poly 0.985 1.25 2.5 1.4
+rect poly 1.865 1.19 2.53 1.46
+rect pc 2.28 1.24 2.45 1.41
+rect li 2.2 1.24 2.685 1.41
+rect li 2.515 0.215 2.685 2.1
+
+# stage wordline column and pad
+rect li 1.195 0.215 1.365 2.165
+rect mcon 1.195 0.845 1.365 1.015
 rect metal1 1.135 0.8 1.465 1.06
 
-# nand output to the inverter gate
-rect li 1.415 0.215 1.89 0.675
-rect li 1.72 0.215 1.89 2.165
-rect li 1.415 1.705 1.89 2.165
-rect mcon 0.195 1.85 0.365 2.02
-rect mcon 1.415 1.85 1.585 2.02
-rect metal1 0.165 1.79 1.615 2.08
-rect poly 2.305 0.6 2.455 1.8
-rect poly 2.745 1.065 2.895 1.8
-rect poly 1.64 1.065 2.895 1.335
-rect pc 1.72 1.115 1.89 1.285
-
-# trim wordline
-rect li 2.515 0.3 2.685 2.0
-rect mcon 2.515 1.265 2.685 1.435
-rect metal1 0 1.235 2.745 1.465
+# trim wordline: both outer columns onto the output bar
+rect li 0.755 0.215 0.925 2.165
+rect li 1.635 0.215 1.805 2.165
+rect mcon 0.755 1.265 0.925 1.435
+rect mcon 1.635 1.265 1.805 1.435
+rect metal1 0 1.235 1.865 1.465
 
 # supplies and taps
-rect li 0.195 -0.085 0.365 0.5
 rect li 2.075 -0.085 2.245 0.5
-rect mcon 0.195 -0.085 0.365 0.085
 rect mcon 2.075 -0.085 2.245 0.085
-rect li 0.635 1.8 0.805 2.465
-rect li 2.075 1.8 2.245 2.465
 rect li 2.955 1.8 3.125 2.465
-rect mcon 0.635 2.295 0.805 2.465
-rect mcon 2.075 2.295 2.245 2.465
 rect mcon 2.955 2.295 3.125 2.465
 rect psd 3.015 -0.205 3.425 0.205
 rect psc 3.135 -0.085 3.305 0.085
 rect li 3.135 -0.165 3.305 0.165
 rect mcon 3.135 -0.085 3.305 0.085
-rect nwell 0 1.415 4.06 2.65
+rect nwell 0 1.335 4.06 2.65
 rect nsd 3.455 1.725 3.865 2.145
 rect nsc 3.575 1.85 3.745 2.02
 rect li 3.575 1.77 3.745 2.10
