@@ -7,7 +7,7 @@ The drawn core of the MDRBD timing chain is two Magic blocks, replica_column and
 | Cell | Size (um) | Contents |
 | --- | --- | --- |
 | replica_row | 3.0 x 2.38 pitch | access, pull-down and gated-off pull-up devices of the 6T cell, substrate tap, n-well tap |
-| replica_trim_gate | 4.06 x 2.38 | NAND2 and inverter on the row's rails and well, stage wordline pad for a via from above |
+| replica_trim_gate | 4.06 x 2.38 | transmission gate of two 0.5 um fingers a type, idle hold and trim bit inverter on the row's rails and well, stage wordline pad for a via from above |
 | replica_inverter | 5.1 x 2.38 | stage inverter, nmos 0.42 um, pmos 4.0 um as five 0.8 um fingers |
 | replica_precharge | 2.18 x 2.38 | precharge pmos as two 0.42 um fingers, no VSS rail |
 | sae_driver | 6.72 x 4.86 | two inverters on VVDD in a well of their own, see below |
@@ -18,7 +18,7 @@ The drawn core of the MDRBD timing chain is two Magic blocks, replica_column and
 
 The replica row reaches 3.0 um along the wordline, the floorplan's figure, and 2.38 um along the bitline against the floorplan's 2.0 um. The height is set by the 0.84 um pull-downs, the n-well spacing of 0.34 um to n-diffusion plus the generator's 0.31 um well overlap below the pull-ups, and the 0.19 um and 0.235 um spacings of the gate contacts to n- and p-diffusion. The array's wire estimates should therefore use 2.38 um a row. Rows are mirrored on every other row, so the VSS rail and substrate tap are shared at even row edges and the VDD rail and n-well at odd row edges.
 
-The stage inverter is mirrored against a trim gate at both of its row edges. Its nmos, VSS stub and substrate tap repeat those of the trim gate, the two VDD stubs that face the trim gate's stubs repeat them too, and the third stub ends 0.045 um past the row edge, which keeps 0.17 um of local interconnect to the trim gate's NAND output. The pmos drains sit at least 0.27 um from the trim gate's VDD stubs. The pmos diffusion ends 0.235 um below the row edge, level with the trim gate's pmos, because the gate ends of both cells must keep the poly spacing of 0.21 um across the edge. The 0.8 um fingers therefore reach down to 1.345 um, and the input poly that joins the six gates is a 0.15 um line just below them, with the n-well edge at 1.165 um. The five fingers have two shared drains and one at the end of the diffusion, and the output bar on metal1 spans only these three drains.
+The stage inverter is mirrored against a trim gate at both of its row edges. Its nmos, VSS stub and substrate tap repeat those of the trim gate, the two VDD stubs that face the trim gate's stubs repeat them too, and the third stub ends 0.045 um past the row edge, which keeps 0.17 um of local interconnect to the trim gate's stage wordline column. The pmos drains sit at least 0.27 um from the trim gate's VDD stubs. The pmos diffusion ends 0.235 um below the row edge, level with the trim gate's pmos, because the gate ends of both cells must keep the poly spacing of 0.21 um across the edge. The 0.8 um fingers therefore reach down to 1.345 um, and the input poly that joins the six gates is a 0.15 um line just below them, with the n-well edge at 1.165 um. The five fingers have two shared drains and one at the end of the diffusion, and the output bar on metal1 spans only these three drains.
 
 The SAE driver keeps the schematic's sizes as fingers, which LVS merges.
 
@@ -75,7 +75,7 @@ Wiring capacitance is the sum of the capacitors that Magic extracts on the net. 
 | Reference TRIP | 1.87 | 2.00 | 2.07 |
 | SAE | 1.05 | 2.46 | 2.46 |
 
-About 3.0 fF of each stage wordline lies inside the leaves: 0.90 fF in the replica row, 0.39 fF in each trim gate and 0.91 fF on the inverter's output. About 4.7 fF of each stage bitline does too: 0.90 fF of bitline in each of the four rows, 0.96 fF on the inverter's input (the poly that joins the six gates) and 0.17 fF on the precharge drain. The column adds about 2.0 fF to a stage wordline and 0.9 fF to a stage bitline. The periphery dummies add 0.57 fF (precharge), 0.76 fF (write driver) and 0.50 fF (sense amplifier) of wiring to each stage bitline through their BL pins. The SAE driver carries 0.68 fF on IN, 2.51 fF on its internal node and 2.44 fF on SAE, almost all of it on the local interconnect and the metal1 bar of the output drains.
+About 3.0 fF of each stage wordline lies inside the leaves: 0.90 fF in the replica row, 0.39 fF in each trim gate and 0.91 fF on the inverter's output. The transmission gates that replaced the NAND gates (see Trim wordlines through transmission gates) carry 0.48 fF each, which takes WL2 to WL4 to 5.18 fF and RWL to 3.77 fF in an extraction of 2026-12-24, with every replica bitline unchanged. About 4.7 fF of each stage bitline does too: 0.90 fF of bitline in each of the four rows, 0.96 fF on the inverter's input (the poly that joins the six gates) and 0.17 fF on the precharge drain. The column adds about 2.0 fF to a stage wordline and 0.9 fF to a stage bitline. The periphery dummies add 0.57 fF (precharge), 0.76 fF (write driver) and 0.50 fF (sense amplifier) of wiring to each stage bitline through their BL pins. The SAE driver carries 0.68 fF on IN, 2.51 fF on its internal node and 2.44 fF on SAE, almost all of it on the local interconnect and the metal1 bar of the output drains.
 
 A stage bitline still couples 0.45 fF to its own wordline and 0.19 fF to the next, which the falling bitline meets as a rising edge on the other plate, and 0.34 fF to RPRE_N, mostly where the metal3 step to the precharge drain crosses the precharge's gate. A stage wordline couples 0.45 fF to the trim bits, about 0.17 fF of it inside the three trim gates and the rest where the metal4 trim runs cross the wordline track.
 

@@ -4,7 +4,7 @@ The trim codes above 00 were meant to make SAE earlier by adding read paths to e
 
 ## Cause
 
-Each trim row has its own wordline, driven from the stage wordline through a NAND gate and an inverter (replica_trim_gate), so that an idle row's access devices stay off (design review entry 1). Those two gates take longer than the stage itself. A probe of the schematic chain at ss_cold and code 01 (a copy of benches/replica_chain.sp with two more measures, `signoff sim ... --schematic --corner ss_cold --at trim=1`) gave 125 ps from the stage 2 wordline to its trim row's wordline, while the stage 2 replica bitline had already fallen to half the rail 87 ps after its wordline. The trim rows therefore turn on after the stage inverter has begun to switch, and add almost nothing to its discharge. The extracted chain is slower throughout, but the order of the two delays is the same.
+Each trim row has its own wordline, which was driven from the stage wordline through a NAND gate and an inverter (replica_trim_gate), so that an idle row's access devices stay off (design review entry 1). Those two gates take longer than the stage itself. A probe of the schematic chain at ss_cold and code 01 (a copy of benches/replica_chain.sp with two more measures, `signoff sim ... --schematic --corner ss_cold --at trim=1`) gave 125 ps from the stage 2 wordline to its trim row's wordline, while the stage 2 replica bitline had already fallen to half the rail 87 ps after its wordline. The trim rows therefore turn on after the stage inverter has begun to switch, and add almost nothing to its discharge. The extracted chain is slower throughout, but the order of the two delays is the same.
 
 ## Fix
 
