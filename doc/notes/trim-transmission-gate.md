@@ -52,9 +52,10 @@ A sizing study on copies of the schematic deck at ss_cold (ngspice run directly 
 | Low-Vt nmos 1.0 um, pmos 1.0 um | 0.950 / 0.878 / 0.877 / 0.901 |
 | Low-Vt nmos 1.0 um, low-Vt pmos 1.0/0.35 um | 0.947 / 0.861 / 0.859 / 0.883 |
 | nmos gate bootstrapped through an isolating nmos, with and without the pmos | 0.958 / 0.928 / 0.945 / 0.974 and 0.929 / 0.939 / 0.949 / 0.962 |
+| Pass nmos 1.0 um with a 1.0 um pmos pull-up from a NAND of WL and TRIM | 1.001 / 0.898 / 0.880 / 0.885 |
 | Ideal 10 ohm switch, no capacitance | 0.874 / 0.643 / 0.571 / 0.540 |
 
-Only the ideal switch is monotonic, and it shows what the rows could give if they were on the stage wordline from the start, 38% from 00 to 11. The bootstrapped gate reached only 1.46 V and 1.21 V on its boosted node, because the pass device's channel is hardly formed when WL starts to rise. A pass gate from the stage wordline therefore cannot meet the trim rows' aim at ss_cold, and the other way of the earlier note, one stage wordline for all rows with the trim bit on the replica cells' pull-down gates, is the candidate that remains.
+Only the ideal switch is monotonic, and it shows what the rows could give if they were on the stage wordline from the start, 38% from 00 to 11. The time from the stage 2 wordline at half the rail to its bitline at half the rail stayed between 86 and 100 ps at every code in every other variant, against 85, 51, 42 and 38 ps with the switch, so a trim row that turns on even some 30 ps after its stage row adds almost nothing to the discharge. The bootstrapped gate reached only 1.46 V and 1.21 V on its boosted node, because the pass device's channel is hardly formed when WL starts to rise. A pass gate from the stage wordline therefore cannot meet the trim rows' aim at ss_cold, and the other way of the earlier note, one stage wordline for all rows with the trim bit on the replica cells' pull-down gates, is the candidate that remains.
 
 Code 00 is also 2.3% slower on the schematic at ss_cold, past the 2% aim, and 2.0% slower extracted (1.386 ns against the 1.4 ns row). The idle gates' drains and overlaps on the stage wordline cost slightly more than the NAND inputs that they replace.
 
