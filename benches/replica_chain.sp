@@ -8,7 +8,7 @@ vbl_low bl_low 0 {vdd - 0.2}
 
 * stimulus through kit buffers, 200 ps edges; one 16 ns access per code, 00, 01, 10, 11
 * the trim bits change 0.5 ns into each period, while the chain is held in reset, and the reset gets the
-* rest of the period because with more read paths on a stage bitline it takes over 4 ns at ss_cold
+* rest of the period, since with more read paths on each stage bitline it can take about 4 ns at ss_cold
 vrwl rwl_in 0 pwl(0 0 2.2n 0 2.4n {vdd} 7n {vdd} 7.2n 0 18.2n 0 18.4n {vdd} 23n {vdd} 23.2n 0
 + 34.2n 0 34.4n {vdd} 39n {vdd} 39.2n 0 50.2n 0 50.4n {vdd} 55n {vdd} 55.2n 0)
 vrpre rpre_in 0 pwl(0 0 2n 0 2.2n {vdd} 7n {vdd} 7.2n 0 18n 0 18.2n {vdd} 23n {vdd} 23.2n 0

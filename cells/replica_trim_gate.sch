@@ -10,7 +10,7 @@ C {opin.sym} -300 -260 0 0 {name=p3 lab=TWL}
 C {iopin.sym} -300 -240 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VSS}
 T {transmission gate from the stage wordline, two 0.5 um fingers each with WL on the shared drain, so an idle gate puts one small drain of each type on WL} -100 -160 0 0 0.2 0.2 {}
-T {1 um a side keeps the trim wordline within about 10 ps of WL with one replica row as its load} -100 -130 0 0 0.2 0.2 {}
+T {1 um a side: the trim wordline follows WL within about 12 ps at ff_hot, but near mid-rail at ss_cold both devices are weak and it lags 50 to 70 ps} -100 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=2 model=nfet_01v8}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=WL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TRIM}
