@@ -15,7 +15,7 @@ The layout has one nmos diffusion strip (TWL, gate, WL, gate, TWL, hold, VSS, in
 
 ## Results
 
-Every figure below is from `signoff sim signoff/sram.toml replica_chain` on 2026-12-24. The before figures are from commit cc9b37f, run as separate transients with `--at trim=0,1,2,3` (the extracted ff_hot run in a clean copy of that commit under build/before). The after figures are from one transient that runs the four codes in turn (benches/replica_chain.sp, 5 ps step, as before), on the working tree of this change.
+Every figure below is from `signoff sim signoff/sram.toml replica_chain` on 2026-12-24. The before figures are from commit cc9b37f, run as separate transients with `--at trim=0,1,2,3` (the extracted ff_hot run in a clean copy of that commit under build/before). The after figures are from one transient that runs the four codes in turn (benches/replica_chain.sp, 5 ps step, as before), on the tree of commit d8086bf.
 
 | Netlist, corner | Before, 00 / 01 / 10 / 11 (ns) | After, 00 / 01 / 10 / 11 (ns) | Code 00 change | 00 to 11 |
 | --- | --- | --- | --- | --- |
@@ -26,7 +26,9 @@ Every figure below is from `signoff sim signoff/sram.toml replica_chain` on 2026
 
 The smallest signed step between adjacent codes (trim_step_min_ps) is -27.5 ps on the schematic and -28.2 ps extracted at ss_cold, both from 10 to 11, and +4.8 ps and +11.6 ps at ff_hot. The trim row's wordline rises 50 ps (schematic) and 72 ps (extracted) after its stage wordline at ss_cold, and 9.9 ps and 12.0 ps at ff_hot (twl_lag_ps, stage 2, code 11). The reset of the chain, from RPRE_N falling to SAE falling, takes at most 3.62 ns over the four codes on the extracted chain at ss_cold, against 4.34 ns at code 11 before.
 
-The whole `signoff run -j 2 signoff/replica_chain.toml` of the same working tree gave SIGNOFF PASS, with DRC and LVS clean on all ten cells, the planted stage cut caught by LVS, and WL to SAE at code 00 of 0.701 ns at tt, 1.392 ns at ss_cold and 0.509 ns at ff_hot against the 1.4 ns row, so 8 ps of margin remain at ss_cold (1.365 ns before). Its other codes gave 0.589, 0.556 and 0.549 ns at tt, 1.262, 1.252 and 1.280 ns at ss_cold, and 0.419, 0.388 and 0.376 ns at ff_hot.
+The whole `signoff run -j 2 signoff/replica_chain.toml` of the same tree gave SIGNOFF PASS, with DRC and LVS clean on all ten cells, the planted stage cut caught by LVS, and WL to SAE at code 00 of 0.701 ns at tt, 1.392 ns at ss_cold and 0.509 ns at ff_hot against the 1.4 ns row, so 8 ps of margin remain at ss_cold (1.365 ns in the run of the replica layout note). Its other codes gave 0.589, 0.556 and 0.549 ns at tt, 1.262, 1.252 and 1.280 ns at ss_cold, and 0.419, 0.388 and 0.376 ns at ff_hot.
+
+`signoff sim signoff/sram.toml mc --corner ss_cold --samples 0` on the extracted chain still fires, with an SAE delay of 1.378 ns, a bitline differential of 1500.6 mV at SAE and no read errors.
 
 replica_caps at ss_cold gave Co = 7.81 fF and a bitline term of 0.416 extracted, against 7.88 fF and 0.417 before, and 8.27 fF against 8.28 fF on the schematic. The trim gate adds nothing to a replica bitline, as intended.
 
