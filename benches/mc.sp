@@ -290,7 +290,7 @@ let sae_single_ns = sae_single * 1e9
 
 * each code's access; a measure that fails keeps its old value, so each is cleared before it is taken
 let code = 0
-while code < 4
+while code lt 4
   let access = code + 1
   let start = 2n + code * 12n
   let check = 5n + code * 12n
@@ -323,39 +323,39 @@ while code < 4
   let split_one_mv = (bl_a_fire - blb_a_fire) * 1000
   let split_zero_mv = (blb_b_fire - bl_b_fire) * 1000
   let split_mv = split_one_mv
-  if split_zero_mv < split_mv
+  if split_zero_mv lt split_mv
     let split_mv = split_zero_mv
   end
   let low_v = blb_a_fire
-  if bl_b_fire > low_v
+  if bl_b_fire gt low_v
     let low_v = bl_b_fire
   end
 
   * column and replica bitlines before the access, which must have recovered from the last one
   let start_v = bl_a_start
-  let start_v = blb_a_start < start_v ? blb_a_start : start_v
-  let start_v = bl_b_start < start_v ? bl_b_start : start_v
-  let start_v = blb_b_start < start_v ? blb_b_start : start_v
-  let start_v = rbl1_start < start_v ? rbl1_start : start_v
-  let start_v = rbl2_start < start_v ? rbl2_start : start_v
-  let start_v = rbl3_start < start_v ? rbl3_start : start_v
-  let start_v = rbl4_start < start_v ? rbl4_start : start_v
+  let start_v = blb_a_start lt start_v ? blb_a_start : start_v
+  let start_v = bl_b_start lt start_v ? bl_b_start : start_v
+  let start_v = blb_b_start lt start_v ? blb_b_start : start_v
+  let start_v = rbl1_start lt start_v ? rbl1_start : start_v
+  let start_v = rbl2_start lt start_v ? rbl2_start : start_v
+  let start_v = rbl3_start lt start_v ? rbl3_start : start_v
+  let start_v = rbl4_start lt start_v ? rbl4_start : start_v
 
   * column a must read 1 and column b 0; an access whose SAE never fired reads wrong on all four
   let errors = 0
-  if sae < 0
+  if sae lt 0
     let errors = 4
   end
-  if so_a_end < half
+  if so_a_end lt half
     let errors = errors + 1
   end
-  if sob_a_end > half
+  if sob_a_end gt half
     let errors = errors + 1
   end
-  if sob_b_end < half
+  if sob_b_end lt half
     let errors = errors + 1
   end
-  if so_b_end > half
+  if so_b_end gt half
     let errors = errors + 1
   end
 
@@ -383,7 +383,7 @@ while code < 4
     let bl_diff_code3_mv = split_mv
     let read_errors_code3 = errors
   end
-  if start_v < precharge_low_v
+  if start_v lt precharge_low_v
     let precharge_low_v = start_v
   end
   let code = code + 1
@@ -391,10 +391,10 @@ end
 
 * smallest step of SAE between adjacent codes, signed, so a code that is slower than the one below is negative
 let trim_step_min_ps = (sae_ns - sae_code1_ns) * 1000
-if (sae_code1_ns - sae_code2_ns) * 1000 < trim_step_min_ps
+if (sae_code1_ns - sae_code2_ns) * 1000 lt trim_step_min_ps
   let trim_step_min_ps = (sae_code1_ns - sae_code2_ns) * 1000
 end
-if (sae_code2_ns - sae_code3_ns) * 1000 < trim_step_min_ps
+if (sae_code2_ns - sae_code3_ns) * 1000 lt trim_step_min_ps
   let trim_step_min_ps = (sae_code2_ns - sae_code3_ns) * 1000
 end
 print sae_ns sae_single_ns bl_diff_mv split_one_code0_mv split_zero_code0_mv low_at_sae_v read_errors reference_min_v
