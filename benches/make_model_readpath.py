@@ -106,9 +106,10 @@ def deck():
         lines.append(f".ic v(q{column})={high} v(xout{column}.qb)={low}")
 
     saved = " ".join(["v(vdd)", "v(clk)", "v(wl0)", "v(sae)", "v(bl1)", "v(blb1)"] + [f"v(q{column})" for column in range(READ_COLUMNS)])
-    lines += ["", f".save {saved}", "", ".control", "* one read at each trim code"]
+    lines += ["", f".save {saved}", "", ".control",
+              "* one read at each trim code, at a 10 ps step limit, within 0.5% of a 5 ps run (doc/notes/step-control.md)"]
     for code in range(CODES):
-        lines += [f"alterparam trim = {code}", "reset", f"tran 25p {8 if code == 0 else 7}n 0 500p",
+        lines += [f"alterparam trim = {code}", "reset", f"tran 10p {8 if code == 0 else 7}n 0 10p",
                   "let half = v(vdd)[0] * 0.5",
                   "meas tran sense trig v(wl0) val=$&half rise=1 targ v(sae) val=$&half rise=1",
                   f"let wl_to_sae_code{code}_ns = sense * 1e9", f"print wl_to_sae_code{code}_ns"]
