@@ -10,7 +10,8 @@ C {ipin.sym} -300 -260 0 0 {name=p3 lab=WL}
 C {ipin.sym} -300 -240 0 0 {name=p4 lab=TRIM}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=VSS}
-T {pull-ups kept as drawn in the bitcell but gated off, pull-downs on as in the stage row} -100 -70 0 0 0.2 0.2 {}
+T {pull-ups kept as drawn in the bitcell but gated off} -100 -70 0 0 0.2 0.2 {}
+T {pull-downs off in an idle row too, so its access devices turn on no channel and load the stage wordline less} 500 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD}
@@ -23,12 +24,12 @@ C {lab_pin.sym} 320 30 0 0 {name=l7 lab=QB}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=0.84 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=Q}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=TRIM}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 W=0.84 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=QB}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=TRIM}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 W=0.42 L=0.15 model=nfet_01v8}
@@ -42,7 +43,7 @@ C {lab_pin.sym} 280 200 0 0 {name=l22 lab=WL}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=QB}
 C {lab_pin.sym} 320 200 0 0 {name=l24 lab=VSS}
 T {trim switches between the bitlines and the access devices, at the access width so that each bitline sees the same drain as in a bitcell} 500 140 0 0 0.2 0.2 {}
-T {an idle row's inner nodes are held at 0 through its access devices and pull-downs, so no node of it floats or sources into the bitline} 500 170 0 0 0.2 0.2 {}
+T {an idle row's inner nodes float behind switches whose gate is at 0, so whatever their level they neither source into the bitline nor draw from it} 500 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 170 0 0 {name=l25 lab=BL}
 C {lab_pin.sym} 580 200 0 0 {name=l26 lab=TRIM}
