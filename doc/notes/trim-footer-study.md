@@ -9,8 +9,8 @@ An enabled row (TRIM high) reads through switch, access device and pull-down, so
 | Device | Size (um) | Reason |
 | --- | --- | --- |
 | M5, M6, access, gate WL | 0.42/0.15 | as in the stage row and the bitcell |
-| M3, M4, pull-down, gate TRIM | 0.84/0.15 | as in the stage row; off in an idle row, so that its access devices form no channel to a held node |
-| M7, M8, trim switch, gate TRIM | 0.42/0.15 | a drain on the replica bitline equal to the access drain, so each stage bitline keeps its scaling to the real bitline; 0.84 um slowed code 00 by 82 ps at ss_cold with the pull-downs at VDD |
+| M3, M4, pull-down, gate TRIM | 0.84/0.15 | as in the stage row, and off in an idle row, so that its access devices form no channel to a held node |
+| M7, M8, trim switch, gate TRIM | 0.42/0.15 | a drain on the replica bitline equal to the access drain, so each stage bitline keeps its scaling to the real bitline (0.84 um slowed code 00 by 82 ps at ss_cold with the pull-downs at VDD) |
 | M1, M2, pull-up, gate VDD | 0.42/0.15 | kept as drawn in the bitcell and off |
 
 An enabled trim row has three devices in series against two in the stage row, so it carries somewhat less current than the stage row, and the codes are not exactly 4, 6 and 8 equal read paths per stage. In a layout the switch is a second poly line across the access diffusion between the bitline contact and the access gate, with the TRIM line running along the row beside the wordline. This layout has not been drawn.
@@ -19,10 +19,10 @@ An enabled trim row has three devices in series against two in the stage row, so
 
 | Variant | Cell | Idle row |
 | --- | --- | --- |
-| Pull-down gates on the trim bit | replica_trim_row | pull-downs off; the bitcell's pull-ups, gated by RPRE_N behind a pmos on TRIM, lift Q and QB to VDD while the replica bitlines are precharged |
-| Footer | replica_trim_footer | pull-down gates at VDD, their sources on a footer nmos (3.36/0.15, four fingers) on TRIM; the same precharge of Q and QB |
-| Bitline switch, pull-downs at VDD | replica_trim_switch at commit 22255c3 | switches off; inner nodes held at 0 V through the access devices and pull-downs |
-| Bitline switch, pull-downs on the trim bit | replica_trim_switch at commit 8a0ac46 | switches and pull-downs off; inner nodes float behind the switches |
+| Pull-down gates on the trim bit | replica_trim_row | Pull-downs off. The bitcell's pull-ups, gated by RPRE_N behind a pmos on TRIM, lift Q and QB to VDD while the replica bitlines are precharged. |
+| Footer | replica_trim_footer | Pull-down gates at VDD and their sources on a footer nmos (3.36/0.15, four fingers, to add half a pull-down's drop) on TRIM, with the same precharge of Q and QB. |
+| Bitline switch, pull-downs at VDD | replica_trim_switch at commit 22255c3 | Switches off, inner nodes held at 0 V through the access devices and pull-downs. |
+| Bitline switch, pull-downs on the trim bit | replica_trim_switch at commit 8a0ac46 | Switches and pull-downs off, inner nodes floating behind the switches. |
 
 The precharge of the first two variants was added so that an idle row's inner nodes start every read at a known level and are never driven during a read.
 
