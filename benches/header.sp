@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 * header's own VDD pin, so its current is read alone
 vheader vdd_header 0 {vdd}
 
-* sequencer flops, set in sleep: both stages off, discharge on
+* sequencer flops and header drivers as in the wake sequencer, set in sleep: both stages off, discharge on
 vclock clock_source 0 pulse 0 {vdd} 25n 200p 200p 24.8n 50n
 vset set_source 0 pwl 0 0 10n 0 10.2n {vdd}
 vwake wake_source 0 pwl 0 {vdd} 200n {vdd} 200.2n 0
@@ -13,8 +13,10 @@ xbclock clock_source 0 0 vdd vdd clock sky130_fd_sc_hd__buf_2
 xbset set_source 0 0 vdd vdd set_n sky130_fd_sc_hd__buf_2
 xbwake wake_source 0 0 vdd vdd wake_d sky130_fd_sc_hd__buf_2
 xbmain main_source 0 0 vdd vdd main_d sky130_fd_sc_hd__buf_2
-xfweak clock wake_d set_n 0 0 vdd vdd hdr_weak_n sky130_fd_sc_hd__dfstp_1
-xfmain clock main_d set_n 0 0 vdd vdd hdr_main_n sky130_fd_sc_hd__dfstp_1
+xfweak clock wake_d set_n 0 0 vdd vdd weak_off sky130_fd_sc_hd__dfstp_1
+xfmain clock main_d set_n 0 0 vdd vdd main_off sky130_fd_sc_hd__dfstp_1
+xdweak weak_off 0 0 vdd vdd hdr_weak_n sky130_fd_sc_hd__buf_2
+xdmain main_off 0 0 vdd vdd hdr_main_n sky130_fd_sc_hd__buf_16
 xfdischarge clock wake_d set_n 0 0 vdd vdd discharge sky130_fd_sc_hd__dfstp_1
 
 xheader hdr_weak_n hdr_main_n discharge vvdd vdd_header 0 header

@@ -1,4 +1,4 @@
-"""The wake sequencer through the stock OpenROAD flow, with its violations and its slacks at two corners."""
+"""The wake sequencer through the stock OpenROAD flow, with its violations, slacks and limits at two corners."""
 
 import argparse
 import json
@@ -81,6 +81,31 @@ def worst_slacks(text):
     return min(slacks["max"]), min(slacks["min"])
 
 
+def limit_checks(text):
+    """Violation count and worst slack (ns, pF) of the slew and capacitance limits, from slack.tcl's limit lines."""
+    checks = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "limit":
+            continue
+        if len(fields) != 4 or fields[1] not in ("slew", "capacitance") or fields[1] in checks:
+            raise MeasureError(f"unreadable limit line from slack.tcl: {line!r}")
+        try:
+            count, slack = int(fields[2]), float(fields[3])
+        except ValueError:
+            raise MeasureError(f"unreadable number from slack.tcl: {line!r}") from None
+        # OpenSTA gives a slack near 1e30 where no pin has a limit
+        if count < 0 or not math.isfinite(slack) or abs(slack) > 1e3:
+            raise MeasureError(f"the {fields[1]} limit was not checked: {line!r}")
+        if (count > 0) != (slack < 0):
+            raise MeasureError(f"the {fields[1]} count and slack disagree: {line!r}")
+        checks[fields[1]] = (count, slack)
+    for name in ("slew", "capacitance"):
+        if name not in checks:
+            raise MeasureError(f"slack.tcl printed no {name} limit")
+    return checks
+
+
 def read(path):
     try:
         return Path(path).read_text()
@@ -136,7 +161,8 @@ def time_corner(corner, liberty, results, out):
     log = out / f"slack_{corner}.log"
     env = dict(os.environ, **{name: str(path) for name, path in files.items()})
     run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(SLACK_SCRIPT)], log, env)
-    return worst_slacks(read(log))
+    text = read(log)
+    return worst_slacks(text), limit_checks(text)
 
 
 def run(out):
@@ -159,9 +185,12 @@ def run(out):
         liberty = variables[f"{corner.upper()}_LIB_FILES"].split()
         if len(liberty) != 1:
             raise MeasureError(f"the {corner} corner should have one Liberty file, not {len(liberty)}")
-        setup, hold = time_corner(corner, liberty[0], results, out)
+        (setup, hold), limits = time_corner(corner, liberty[0], results, out)
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
+        figures[f"slew_slack_{corner}_ns"] = limits["slew"][1]
+        figures[f"capacitance_slack_{corner}_pf"] = limits["capacitance"][1]
+        figures["limit_violations"] = figures.get("limit_violations", 0) + limits["slew"][0] + limits["capacitance"][0]
     return figures
 
 
@@ -183,6 +212,9 @@ def main(argv=None):
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
+        print(f"slew_slack_{corner}_ns = {figures[f'slew_slack_{corner}_ns']:.4f}")
+        print(f"capacitance_slack_{corner}_pf = {figures[f'capacitance_slack_{corner}_pf']:.4f}")
+    print(f"limit_violations = {figures['limit_violations']}")
     return 0
 
 

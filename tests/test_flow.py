@@ -1,7 +1,7 @@
 import pytest
 
 from sram16x16 import flow
-from sram16x16.flow import antenna_nets, klayout_drc_count, route_drc_count, worst_slacks
+from sram16x16.flow import antenna_nets, klayout_drc_count, limit_checks, route_drc_count, worst_slacks
 from sram16x16.waves import MeasureError
 
 ROUTE_DRC = """\
@@ -93,6 +93,36 @@ def test_worst_slacks_in_either_order_and_sign():
 def test_worst_slacks_missing_or_garbled_fails(text):
     with pytest.raises(MeasureError):
         worst_slacks(text)
+
+
+def limits(slew, capacitance):
+    return f"endpoints min 3\nlimit slew {slew[0]} {slew[1]}\nlimit capacitance {capacitance[0]} {capacitance[1]}\n"
+
+
+def test_limit_checks_known_answer():
+    checks = limit_checks(limits((0, 0.04774991795420647), (2, -0.015)))
+    assert checks == {"slew": (0, 0.04774991795420647), "capacitance": (2, -0.015)}
+
+
+def test_limit_checks_keep_each_check_apart():
+    assert limit_checks(limits((1, -0.02), (0, 0.3))) == {"slew": (1, -0.02), "capacitance": (0, 0.3)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    limits((0, 0.5), (0, 0.3)).replace("limit capacitance", "limit cap"),
+    limits((0, 0.5), (0, 0.3)).replace("limit slew 0 0.5\n", ""),
+    limits((0, 0.5), (0, 0.3)) + "limit slew 0 0.5\n",
+    limits((0, "1e+30"), (0, 0.3)),
+    limits((0, 0.5), (0, "-1e+30")),
+    limits((0, "INF"), (0, 0.3)),
+    limits((0, 0.5), ("x", 0.3)),
+    limits((1, 0.5), (0, 0.3)),
+    limits((0, -0.5), (0, 0.3)),
+])
+def test_limit_checks_missing_or_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        limit_checks(text)
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch, capsys):

@@ -10,6 +10,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/wake_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_CANONICALIZE_TCL = $(ORFS_CONFIG_DIR)/keep_flops.tcl
+export PRE_FLOORPLAN_TCL = $(ORFS_CONFIG_DIR)/keep_drivers.tcl
 export SDC_FILE = $(ORFS_CONFIG_DIR)/constraint.sdc
 
 # slow and fast corners

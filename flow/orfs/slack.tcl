@@ -13,3 +13,7 @@ foreach delay {max min} {
   }
   puts "endpoints $delay $count"
 }
+
+# slew and capacitance limits of the Liberty and the SDC, with the real loads on the ports
+puts "limit slew [sta::max_slew_violation_count] [sta::max_slew_check_slack]"
+puts "limit capacitance [sta::max_capacitance_violation_count] [sta::max_capacitance_check_slack]"
