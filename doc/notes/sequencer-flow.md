@@ -48,7 +48,7 @@ slack.tcl loads 6_final.odb, only that corner's Liberty, the flow's 6_final.spef
 | capacitance_slack_fast_pf | 0.1026 | |
 | limit_violations | 0 | |
 
-These come from `python3 -m sram16x16.flow --out build/flow` on commit 5077584. The figures of the previous constraints (HDR_MAIN_N at 100 fF and straight from its flop) were setup 2.4217 and 6.9434 ns and hold 1.2272 and 0.2533 ns at the slow and fast corners.
+These come from `python3 -m sram16x16.flow --out build/flow` on commit 5077584, and `signoff sim signoff/sram.toml flow` on the same commit printed the same ten figures. The figures of the previous constraints (HDR_MAIN_N at 100 fF and straight from its flop) were setup 2.4217 and 6.9434 ns and hold 1.2272 and 0.2533 ns at the slow and fast corners.
 
 | Block | Count |
 | --- | --- |

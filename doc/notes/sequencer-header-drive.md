@@ -34,7 +34,7 @@ The row sequencer_states holds `invalid_states` at 0 at ss_cold and ff_hot. The 
 | sleep_fall_ns, EN rise to SLEEP fall at 50% | 148.95 | 148.41 | 148.31 | 148.78 |
 | idd_seq_sleep_ua, asleep, clock running | 0.112 | 0.141 | 0.166 | 0.109 |
 
-The same deck run on the netlist of commit cc9b37f, whose HDR_MAIN_N came straight from the flop that the next state reads, gave invalid_states = 9 and sequence_errors = 6 at ss_cold, so the bench sees the failure that it guards. With a 5 ps step the deck gave the same states and counts at ss_cold and figures within 0.1% of the 20 ps run (ready_ns 148.83 against 148.83, peak main inrush 14.709 against 14.719 mA). That comparison was made before the load cells replaced a 60 fF capacitor on SLEEP, on the present sequencer netlist.
+The same deck run on the netlist of commit cc9b37f, whose HDR_MAIN_N came straight from the flop that the next state reads, gave invalid_states = 9 and sequence_errors = 6 at ss_cold, so the bench sees the failure that it guards. A copy of the deck with a 5 ps step, run at ss_cold through a scratch configuration that includes signoff/sram.toml, gave the same states and counts and every other figure within 1% of the 20 ps run: ready_ns 148.81 against 148.81, peak main inrush 14.72 against 14.73 mA, load_main_ff 352.7 against 352.5, idd_seq_sleep_ua 0.1109 against 0.1115 (0.5%), and load_ready_ff 12.33 against 12.42, the largest difference (0.7%).
 
 ## Inrush when the main stage closes early
 
@@ -52,7 +52,7 @@ The state machine itself works on edges 3 ns apart at every corner run. What rem
 
 ## Flow
 
-`python3 -m sram16x16.flow --out build/flow` on commit 5077584 (the bench `flow` of signoff/sram.toml runs the same) routed the block with no violation and gave the figures below. slack.tcl now also prints the violation count and worst slack of the slew and capacitance limits with each corner's Liberty, and flow.py prints them. The SDC keeps the kit's 1.5 ns max_transition at both corners, because the slow view alone would allow 5 ns.
+`python3 -m sram16x16.flow --out build/flow` on commit 5077584 (the bench `flow` of signoff/sram.toml runs the same) routed the block with no violation and gave the figures below, and `signoff sim signoff/sram.toml flow` printed the same. slack.tcl now also prints the violation count and worst slack of the slew and capacitance limits with each corner's Liberty, and flow.py prints them. The SDC keeps the kit's 1.5 ns max_transition at both corners, because the slow view alone would allow 5 ns.
 
 | Figure | Slow (ss, 1.44 V, -40 C) | Fast (ff, 1.95 V, -40 C) |
 | --- | --- | --- |
