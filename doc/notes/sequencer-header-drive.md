@@ -64,6 +64,10 @@ The state machine itself works on edges 3 ns apart at every corner run. What rem
 
 violations = 0 (router, antenna and KLayout). The run took 94 s of wall time and 108 s of CPU time.
 
+## Whole macro
+
+`signoff sim signoff/sram.toml model --corner tt` on commit 5077584, whose transistor run wakes the whole macro through the synthesised sequencer and header at 20 MHz before it writes and reads, gave bit_errors = 0, access_ns = 1.5337 and access_error_pct = 0.2806 (schematic, with the drawn blocks extracted). The logic bench (`signoff sim signoff/sram.toml logic`) gave failures = 0 and reset_unknowns = 0 over 1818 checks on the RTL and the netlist, and with tests/faults/sequencer_early_ready.patch applied to a copy and `make rtl` run it gave failures = 64. The wake bench was not run.
+
 ## Failures met
 
 SLEEP was first left on its flop, with the 60 fF of its loads. At ss_cold it was at 66% of VDD 2.6 ns after the edge that set it, and to_asleep reads that flop, so the hazard of HDR_MAIN_N was repeated on a smaller scale. SLEEP and READY were given buffers too.
