@@ -66,7 +66,7 @@ violations = 0 (router, antenna and KLayout). The run took 94 s of wall time and
 
 ## Whole macro
 
-`signoff sim signoff/sram.toml model --corner tt` on commit 5077584, whose transistor run wakes the whole macro through the synthesised sequencer and header at 20 MHz before it writes and reads, gave bit_errors = 0, access_ns = 1.5337 and access_error_pct = 0.2806 (schematic, with the drawn blocks extracted). The logic bench (`signoff sim signoff/sram.toml logic`) gave failures = 0 and reset_unknowns = 0 over 1818 checks on the RTL and the netlist, and with tests/faults/sequencer_early_ready.patch applied to a copy and `make rtl` run it gave failures = 64. The wake bench was not run.
+`signoff sim signoff/sram.toml model --corner tt` on commit 5077584, whose transistor run wakes the whole macro through the synthesised sequencer and header on 15 ns edges before it writes and reads, gave bit_errors = 0, access_ns = 1.5337 and access_error_pct = 0.2806 (schematic, with the drawn blocks extracted). The logic bench (`signoff sim signoff/sram.toml logic`) gave failures = 0 and reset_unknowns = 0 over 1818 checks on the RTL and the netlist, and with tests/faults/sequencer_early_ready.patch applied to a copy and `make rtl` run it gave failures = 64. The wake bench was not run.
 
 ## Failures met
 
