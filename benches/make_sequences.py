@@ -217,11 +217,11 @@ def wake(sleep_cycles):
 
 # reads that toggle every bit, each in the cycle after a write, of the written row and of another row, at
 # code 00 and at the fastest code 11; rows 9 and 3 hold 0 from the start and the rows written in between
-# differ from the rows read, so a read of the wrong row is seen. The wake-up edges come 15 ns apart, the
-# shortest cycle of the macro's benches, and the first access waits 45 ns after the main header turns on,
-# so VVDD has settled.
+# differ from the rows read, so a read of the wrong row is seen. The wake-up edges come 20 ns apart, the
+# datasheet's shortest spacing, which lets the weak header stage bring VVDD near the rail before the main
+# stage closes, and the first access waits 50 ns after the main header turns on, so VVDD has settled.
 MODEL_FIRST_EDGE_NS = 25.0
-MODEL_WAKE_PERIOD_NS = 15.0
+MODEL_WAKE_PERIOD_NS = 20.0
 MODEL_SETTLE_NS = 30.0
 MODEL_PERIOD_NS = 15.0
 MODEL_PRELOAD = {9: 0x0000, 3: 0x0000}

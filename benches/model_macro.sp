@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 * a tighter truncation-error tolerance converges the timed reads at the whole-macro benches' step limit
 * (doc/notes/step-control.md)
 .options trtol=1
-.tran 25p 230n 0 500p
+.tran 25p 245n 0 500p
 
 .control
 run
