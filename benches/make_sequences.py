@@ -146,9 +146,12 @@ def preload_ic(rows):
     return lines
 
 
-# every row in both passes; consecutive rows alternate in parity, so every read after the first of a pass
-# toggles all bits
-RW_ROWS = tuple(range(16))
+# Each pass writes rows 0 to 11, then reads right after writes, then reads the other rows. Consecutive reads
+# alternate in row parity, so every read after the first of a pass toggles all bits. Rows 12 and 15 are read in
+# the cycle after they are written, rows 1 and 0 in the cycle after a write of a row that holds the opposite word.
+RW_FIRST_WRITES = tuple(range(12))
+RW_AFTER_WRITES = ((12, 12), (14, 1), (13, 0), (15, 15))
+RW_LAST_READS = (2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 14, 13)
 # a 15 ns cycle keeps one corner of all 64 accesses near the CPU time of the 20 ns cycle with 48
 RW_PERIOD_NS = 15.0
 # one row on each line of both predecoders, A[1:0] and A[3:2]
@@ -162,9 +165,12 @@ def rw(period):
     sequence = Sequence()
     sequence.wake()
     for inverse in (False, True):
-        for row in RW_ROWS:
+        for row in RW_FIRST_WRITES:
             sequence.access(period, row, True, checkerboard(row, inverse))
-        for row in RW_ROWS:
+        for written, read in RW_AFTER_WRITES:
+            sequence.access(period, written, True, checkerboard(written, inverse))
+            sequence.read(period, read, checkerboard(read, inverse))
+        for row in RW_LAST_READS:
             sequence.read(period, row, checkerboard(row, inverse))
     sequence.finish(period)
     return sequence

@@ -117,6 +117,16 @@ def q_settled(waves, edge, until):
 
 
 @dataclass
+class Timing:
+    read: Access
+    written: Access      # the write in the cycle before, if there was one
+    access: float
+    clk_to_wl: float
+    wl_to_sae: float
+    sae_to_q: float
+
+
+@dataclass
 class Result:
     bit_errors: int = 0
     access: float = None        # s, worst over timed reads; None if a timed read left a bit unmoved
@@ -124,34 +134,51 @@ class Result:
     wl_to_sae: float = None
     sae_to_q: float = None
     unaddressed_wl: float = None  # V, highest wordline not addressed in its cycle
+    slowest: Timing = None      # the timed read that gives access
 
 
 def worst(values):
     return None if not values or None in values else max(values)
 
 
+def adjacent(waves, before, edge):
+    """True if no rising CLK edge lies between the access before and the edge."""
+    start = clock_edge(waves, before.edge_ns)
+    edges = crossings(waves.time, waves.clk, waves.half, rising=True)
+    return not np.any((edges > start + 1e-12) & (edges < edge - 1e-12))
+
+
+def time_read(waves, read, written, edge, sample):
+    settled = q_settled(waves, edge, sample)
+    wordline = first_after(waves.time, waves.wl[read.row], waves.half, edge, sample)
+    sense = first_after(waves.time, waves.sae, waves.half, wordline or edge, sample)
+    return Timing(read, written, settled and settled - edge, wordline and wordline - edge,
+                  wordline and sense and sense - wordline, sense and settled and settled - sense)
+
+
 def measure(waves, accesses):
     if len(waves.q) != WIDTH or len(waves.wl) != ROWS:
         raise MeasureError(f"expected {WIDTH} Q bits and {ROWS} wordlines")
-    result, parts = Result(), {"access": [], "clk_to_wl": [], "wl_to_sae": [], "sae_to_q": []}
-    for access in accesses:
+    result, timings = Result(), []
+    for before, access in zip([None] + accesses[:-1], accesses):
         if access.write:
             continue
         edge, sample = clock_edge(waves, access.edge_ns), access.sample_ns * 1e-9
         result.bit_errors += bin(word_at(waves, sample) ^ access.word).count("1")
-        if not access.timed:
-            continue
-        settled = q_settled(waves, edge, sample)
-        wordline = first_after(waves.time, waves.wl[access.row], waves.half, edge, sample)
-        sense = first_after(waves.time, waves.sae, waves.half, wordline or edge, sample)
-        parts["access"].append(settled and settled - edge)
-        parts["clk_to_wl"].append(wordline and wordline - edge)
-        parts["wl_to_sae"].append(wordline and sense and sense - wordline)
-        parts["sae_to_q"].append(sense and settled and settled - sense)
-    for name, values in parts.items():
-        setattr(result, name, worst(values))
+        if access.timed:
+            written = before if before and before.write and adjacent(waves, before, edge) else None
+            timings.append(time_read(waves, access, written, edge, sample))
+    for name in ("access", "clk_to_wl", "wl_to_sae", "sae_to_q"):
+        setattr(result, name, worst([getattr(timing, name) for timing in timings]))
+    if result.access is not None:
+        result.slowest = max(timings, key=lambda timing: timing.access)
     result.unaddressed_wl = unaddressed(waves, accesses)
     return result
+
+
+def describe(timing):
+    after = f"in the cycle after a write of row {timing.written.row}" if timing.written else "not right after a write"
+    return f"slowest read: row {timing.read.row} at {timing.read.edge_ns:g} ns, {after}"
 
 
 def unaddressed(waves, accesses):
@@ -187,6 +214,8 @@ def main(argv=None):
     for name in ("access", "clk_to_wl", "wl_to_sae", "sae_to_q"):
         print(show(f"{name}_ns", getattr(result, name)))
     print(show("unaddressed_wl_max_v", result.unaddressed_wl, 1))
+    if result.slowest:
+        print(describe(result.slowest))
     return 0
 
 

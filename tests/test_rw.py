@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sram16x16.rw import Access, Waves, main, measure, read_schedule
+from sram16x16.rw import Access, Waves, describe, main, measure, read_schedule
 from sram16x16.waves import MeasureError
 
 VDD = 1.8
@@ -68,6 +68,41 @@ def test_slowest_read_wins_in_either_order():
         late = delays(3, 2e-9)
         late[slow] = [6e-9] * 16
         assert measure(run(words, late), reads(words)).access == pytest.approx(6e-9, abs=20e-12)
+
+
+def mixed(slots):
+    """Accesses of (write, row, word) slots a cycle apart, None for an idle cycle; Q holds its word over writes."""
+    accesses, levels, level = [], [], 0
+    for k, slot in enumerate(slots):
+        if slot:
+            write, row, word = slot
+            if not write:
+                level = word
+            accesses.append(Access(10 + 50 * k, 10 + 50 * k + 40, row, write, word, not write and k > 0))
+        levels.append(level)
+    return accesses, levels
+
+
+def test_a_read_right_after_a_write_counts_in_either_order():
+    accesses, levels = mixed([(False, 0, 0xAAAA), (True, 1, 0x5555), (False, 1, 0x5555), (False, 2, 0xAAAA)])
+    for slow, row, written in ((2, 1, 1), (3, 2, None)):
+        late = delays(4)
+        late[slow] = [5e-9] * 16
+        result = measure(run(levels, late, rows=[0, 1, 1, 2]), accesses)
+        assert result.access == pytest.approx(5e-9, abs=20e-12)
+        assert result.slowest.read.row == row
+        assert (result.slowest.written.row if result.slowest.written else None) == written
+        assert describe(result.slowest).endswith("a write of row 1" if written else "not right after a write")
+
+
+def test_an_idle_cycle_between_write_and_read_is_not_a_read_after_a_write():
+    accesses, levels = mixed([(False, 0, 0xAAAA), (True, 1, 0x5555), None, (False, 1, 0x5555)])
+    late = delays(4)
+    late[3] = [5e-9] * 16
+    result = measure(run(levels, late, rows=[0, 1, 1, 1]), accesses)
+    assert result.access == pytest.approx(5e-9, abs=20e-12)
+    assert result.slowest.written is None
+    assert describe(result.slowest).endswith("not right after a write")
 
 
 def test_access_is_taken_from_the_rising_clock_edge():
