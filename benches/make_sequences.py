@@ -146,12 +146,13 @@ def preload_ic(rows):
     return lines
 
 
-# Each pass writes rows 0 to 11, then reads right after writes, then reads the other rows. Consecutive reads
-# alternate in row parity, so every read after the first of a pass toggles all bits. Rows 12 and 15 are read in
-# the cycle after they are written, rows 1 and 0 in the cycle after a write of a row that holds the opposite word.
-RW_FIRST_WRITES = tuple(range(12))
-RW_AFTER_WRITES = ((12, 12), (14, 1), (13, 0), (15, 15))
-RW_LAST_READS = (2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 14, 13)
+# Each pass writes rows 0 to 10, then five pairs of a write and a read in the next cycle, then reads the other
+# rows. The pairs read the row just written (rows 12, 11 and 14), another row holding the same word (row 1 after
+# row 13) and a row holding the inverse word (row 0 after row 15). Consecutive reads alternate in row parity, so
+# every read after the first of a pass toggles all bits.
+RW_FIRST_WRITES = tuple(range(11))
+RW_AFTER_WRITES = ((12, 12), (13, 1), (15, 0), (11, 11), (14, 14))
+RW_LAST_READS = (3, 2, 5, 4, 7, 6, 9, 8, 13, 10, 15)
 # a 15 ns cycle keeps one corner of all 64 accesses near the CPU time of the 20 ns cycle with 48
 RW_PERIOD_NS = 15.0
 # one row on each line of both predecoders, A[1:0] and A[3:2]
