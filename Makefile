@@ -5,7 +5,8 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# each whole-macro run holds about 3.1 GB, so at most six run at once on a 24 GB machine
+# each whole-macro run holds about 3.1 GB, nearly all of it copies of the kit's model cards made for every
+# transistor as ngspice reads the deck, so at most six run at once on a 24 GB machine
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

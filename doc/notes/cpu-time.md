@@ -33,3 +33,7 @@ A whole-macro run (rw, wake or active) holds about 3.1 GB from the start of the 
 | logic, snm | 6 | 1 to 2 s | 0.1 min |
 
 The model bench and its planted fault added about 25 CPU minutes and most of the faults check's 6.7 minutes, and the wake bench's shorter sleep (12 cycles in place of 24) took about 16 CPU minutes off. The run missed the aim of 30 minutes by 7 minutes, and stands in signoff/pending as ci_wall_time. Six is the most whole-macro runs that 24 GB holds (3.1 GB each), so the macro's check cannot use all eight cores. The mc runs took nearly twice their time of the 60822ee run (37 s mean) while eight simulations shared the machine.
+
+## rw with reads right after writes
+
+The rw sequence now reads five rows in the cycle after a write in each pass (Reads right after writes). It keeps the 64 accesses, the 15 ns cycle and the 1215 ns of simulated time, so its cost is unchanged. Run by `/usr/bin/time -v signoff sim signoff/sram.toml rw --corner ss_cold` and `--corner tt`, two at once on 2026-12-24 (commit 5caea7b, drawn core extracted), ngspice took 824 s of CPU at ss_cold and 797 s at tt, and each held 3.17 to 3.18 GB at its largest. The memory is explained in Memory of the whole-macro runs.
