@@ -156,9 +156,13 @@ def preload_ic(rows):
     return lines
 
 
-# every row in both passes; consecutive rows alternate in parity, so every read after the first of a pass
-# toggles all bits
-RW_ROWS = tuple(range(16))
+# Each pass writes rows 0 to 10, then five pairs of a write and a read in the next cycle, then reads the other
+# rows. The pairs read the row just written (rows 12, 11 and 14), another row holding the same word (row 1 after
+# row 13) and a row holding the inverse word (row 0 after row 15). Consecutive reads alternate in row parity, so
+# every read after the first of a pass toggles all bits.
+RW_FIRST_WRITES = tuple(range(11))
+RW_AFTER_WRITES = ((12, 12), (13, 1), (15, 0), (11, 11), (14, 14))
+RW_LAST_READS = (3, 2, 5, 4, 7, 6, 9, 8, 13, 10, 15)
 # a 15 ns cycle keeps one corner of all 64 accesses near the CPU time of the 20 ns cycle with 48
 RW_PERIOD_NS = 15.0
 # one row on each line of both predecoders, A[1:0] and A[3:2]
@@ -174,9 +178,12 @@ def rw(period):
     sequence = Sequence()
     sequence.wake()
     for inverse in (False, True):
-        for row in RW_ROWS:
+        for row in RW_FIRST_WRITES:
             sequence.access(period, row, True, checkerboard(row, inverse))
-        for row in RW_ROWS:
+        for written, read in RW_AFTER_WRITES:
+            sequence.access(period, written, True, checkerboard(written, inverse))
+            sequence.read(period, read, checkerboard(read, inverse))
+        for row in RW_LAST_READS:
             sequence.read(period, row, checkerboard(row, inverse))
     sequence.finish(period)
     return sequence
