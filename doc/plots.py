@@ -91,8 +91,8 @@ def main():
     parser.add_argument("--temperature-runs", type=Path, help="run folders of the model bench swept over temperature")
     parser.add_argument("--sweep-label", default="tt, drawn core extracted")
     parser.add_argument("--label", default="drawn core extracted, tt")
-    parser.add_argument("--start-ns", type=float, default=469.0)
-    parser.add_argument("--stop-ns", type=float, default=476.0)
+    parser.add_argument("--start-ns", type=float, default=529.0)
+    parser.add_argument("--stop-ns", type=float, default=536.0)
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
     if args.butterfly:
