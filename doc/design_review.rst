@@ -157,3 +157,91 @@ stands in ``signoff/pending``.
      - The model bench's block deck runs with the macro's transient settings, and the step error of the
        whole-macro figures is stated with the model's results (``doc/notes/model-agreement.md``).
      - ``model`` at every corner, printing ``access_error_pct``; the planted fault ``sae_wire_units``.
+   * - 21
+     - The trim codes did not move SAE: each trim row's wordline came from its stage wordline through a NAND and
+       an inverter, and rose after the stage bitline had fallen to half the rail, so the extracted chain gave
+       1.358, 1.354, 1.353 and 1.356 ns at codes 00 to 11 at ss_cold.
+     - serious
+     - Every trim row sits on its stage wordline from the start, and its trim bit switches its read current
+       (``replica_trim_switch``: an nmos switch between each bitline and its access device, and the pull-down
+       gates, on the trim bit). Transmission gates from the stage wordline were drawn first and failed at
+       ss_cold (entry 28). WL to SAE is TRIM_SS ns at ss_cold and TRIM_FF ns at ff_hot at codes 00 to 11,
+       extracted.
+     - ``replica_chain`` at every code in one transient, printing ``trim_step_min_ps``, held at ss_cold by the
+       project's row ``trim_step``; ``make trim-sweep`` at ss_cold and ff_hot (``doc/notes/trim-sweep.md``).
+   * - 22
+     - The model's WL to SAE at the four codes came from block runs at a 500 ps step limit, whose error (3.7% at
+       code 00 and 11% at code 11 at ss_cold) exceeded the codes' effect, and no model read was compared at any
+       code but 00.
+     - moderate
+     - The block runs use a 10 ps step limit. The model bench reads rows after writes at code 00 and at code 11
+       in the model and in the transistor run and holds the worse error to the limit. It leaves
+       ``model_parameters_<corner>.svh`` in each corner's run folder, and the datasheet says that a set holds
+       only at its own corner.
+     - ``model`` at every corner, printing ``access_error_code0_pct``, ``access_error_code3_pct`` and
+       ``access_error_pct``.
+   * - 23
+     - Every whole-macro timing figure carried the error of the 500 ps step limit, unstated.
+     - moderate
+     - The short decks that time edges for the trim steps and the model were compared with a 5 ps run at ss_cold
+       and ff_hot: ``replica_chain`` runs at 5 ps, ``mc`` and the model's block runs at 10 ps, the model's
+       transistor run at 500 ps with trtol 1. The whole-macro benches keep 500 ps, and their error against a
+       5 ps run is stated beside rw's access.
+     - ``doc/notes/step-control.md``, runs of 2026-12-24 at ss_cold and ff_hot.
+   * - 24
+     - HDR_MAIN_N was the Q of a flop that the next state also read and drove the main header's gates, so it
+       fell in about 4 ns at ss_cold and a wake-up with edges 3 ns apart left READY and SLEEP both high. The
+       flow's constraints loaded it with 0.1 pF.
+     - serious
+     - The state stays in the flops. READY, SLEEP and both header gates leave the sequencer through kit buffers
+       outside the next-state logic (buf_16 on HDR_MAIN_N), and the flow's constraints carry each output's
+       measured load (0.46 pF on HDR_MAIN_N).
+     - ``sequencer`` at ss_cold and ff_hot with edges 3 ns apart, held by the project's row
+       ``sequencer_states``; ``flow`` with its slacks and slew checks; ``logic`` on the RTL and the netlist.
+   * - 28
+     - Trim gates driven from the replica bitlines would add 9 to 15 fF to three of the four stage bitlines,
+       past the 1.4 ns budget at code 00, and spoil the sigma ratio.
+     - serious
+     - No gate input lands on a replica bitline or on the replica driver's input. The transmission gates that
+       the review proposed instead were drawn and measured: they leave Co at 7.81 fF, but pass mid-rail slowly
+       at 1.5 V and -40 C and load the stage wordline, so the codes ran 1.386, 1.256, 1.245 and 1.273 ns at
+       ss_cold (``doc/notes/trim-transmission-gate.md``). Nine sizings and variants of a pass gate failed the
+       same way. The switched trim row of entry 21 replaced them.
+     - ``replica_caps`` (Co CO_NOW fF at ss_cold, extracted); ``replica_chain`` at code 00.
+   * - 29
+     - Stage 1's trim rows, gated from the replica NAND's output on VVDD, would pull RBL1 against its always-on
+       precharge in sleep at any code but 00.
+     - serious
+     - No trim row has a wordline of its own: every row conducts only while its stage wordline is high, and
+       every stage wordline is clamped or held low through sleep and the ramp.
+     - ``replica_sleep`` with the replica NAND and driver, VVDD at 0 V and ramping, at code 11; ``wake``
+       printing ``idd_sleep_ua`` at code 00 and ``idd_sleep_code3_ua`` at code 11.
+   * - 30
+     - On a 16-row bitline every code fires after full swing, so a tester-style trim search that sees only Q has
+       nothing to choose.
+     - serious
+     - The datasheet gives a trim table from ``mc`` at every code at ss_cold and ff_hot, and recommends one code
+       for every die. A per-die search waits for a test mode that gives the code a failure to control.
+     - ``make trim-sweep``; the project's row ``mc_read_errors_recommended`` in CI.
+   * - 32
+     - A converged step in every whole-macro bench would cost about four times their CPU.
+     - serious
+     - Only the short decks and the model's transistor run are converged; rw, wake and active keep 500 ps.
+     - ``doc/notes/step-control.md``; CPU per bench in ``doc/notes/cpu-time.md``.
+   * - 33
+     - A plain ``signoff run signoff/sram.toml`` starts eight simulations, and eight whole-macro runs of 3.1 GB
+       each ran the 24 GB machine out of memory.
+     - moderate
+     - Later. The memory is the kit's model cards copied for each of the 4,091 transistor instances, because the
+       corner's parameter file that the sign-off header includes writes four process parameters with an AGAUSS
+       term. The project cannot change that file or the header, so the Makefile keeps at most six jobs
+       (``doc/notes/macro-memory.md``).
+     - ``active`` at tt under ``/usr/bin/time -v``; stands in ``signoff/pending`` as ``macro_memory``.
+   * - 34
+     - A read in the cycle after a write was slower than any read that rw timed.
+     - moderate
+     - rw and the model bench read rows in the cycle after a write, of the same row and of another. The cause
+       is the sense amplifier's output pull-up, whose middle node keeps the charge of the last firing, so a
+       firing in the same direction as the last one is about 20 ps slower (``doc/notes/read-after-write.md``).
+       SAF_FIX
+     - ``rw`` at every corner; ``model`` at every corner.

@@ -106,7 +106,7 @@ The wake sequencer steps the header on in three edges after it samples EN at 1: 
 | 2 | SLEEP high |
 | 3 | both header stages off, VVDD discharge on |
 
-The sequencer feeds its HDR_MAIN_N output, which charges the main header's gates slowly (about 4 ns to 10% of VDD at ss_cold), back into its next state. A wake-up with edges 3 ns apart left READY and SLEEP both high at ss_cold (doc/notes/pin-timing.md), so the edges of a wake-up or a sleep entry must be at least 15 ns apart, the shortest that the benches run. At 20 MHz they are 50 ns apart.
+The sequencer's next state reads only its own flops, and READY, SLEEP and the header gates are driven by kit buffers outside the next-state logic (a buf_16 on HDR_MAIN_N), so a wake-up and a sleep entry follow the state table on CLK edges 3 ns apart (bench sequencer, doc/notes/sequencer-header-drive.md). The second edge of a wake-up must come at least 20 ns after the first, so that the weak header stage has brought VVDD to 95% of VDD (17.4 ns at sf_cold) before the main stage closes. With those two edges 3 ns apart the main stage closes onto VVDD at 29% to 55% of VDD and the macro draws a peak of up to 38 mA from VDD at ff_hot, against 3.7 mA with edges 50 ns apart (sequencer bench at sf_cold and ff_hot, schematic header, 2026-12-24). No other edge of a wake-up or a sleep entry has a spacing limit.
 
 The wake bench (benches/wake.sp) writes four rows, sleeps for 12 cycles, wakes at 20 MHz and reads them back. Its wake-up time, from the CLK edge after which EN rises to the first correct read, is given under Timing.
 
