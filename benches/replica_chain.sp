@@ -111,7 +111,7 @@ csob16 sob16 0 5f
 csae_end sae16 0 10f
 
 .tran 5p 64n
-.save v(xchain.xcolumn.twl2_1) v(vdd) v(rwl) v(sae16) v(rpre_n) v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5)
+.save v(vdd) v(rwl) v(sae16) v(rpre_n) v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5)
 
 .control
 run
@@ -151,8 +151,9 @@ meas tran sae_reset_2 max v(sae16) from=31n to=32n
 meas tran sae_reset_3 max v(sae16) from=47n to=48n
 meas tran sae_reset_4 max v(sae16) from=63n to=64n
 
-* trim row against its stage row, stage 2 at code 11
-meas tran twl_lag trig v(xchain.wl2) val=$&half rise=4 targ v(xchain.xcolumn.twl2_1) val=$&half rise=2
+* stage 2 wordline edge at codes 00 and 11, which the enabled trim rows' access devices load
+meas tran wl2_rise_00 trig v(xchain.wl2) val=$&low rise=1 targ v(xchain.wl2) val=$&high rise=1
+meas tran wl2_rise_11 trig v(xchain.wl2) val=$&low rise=4 targ v(xchain.wl2) val=$&high rise=4
 
 let wl_to_sae_ns = wl_to_sae * 1e9
 let wl_to_sae_01_ns = wl_to_sae_01 * 1e9
@@ -181,7 +182,8 @@ let resets[1] = reset_01
 let resets[2] = reset_10
 let resets[3] = reset_11
 let reset_max_ns = vecmax(resets) * 1e9
-let twl_lag_ps = twl_lag * 1e12
+let wl2_rise_00_ps = wl2_rise_00 * 1e12
+let wl2_rise_11_ps = wl2_rise_11 * 1e12
 let reset_rbl = vector(4)
 let reset_rbl[0] = rbl_reset_low_1
 let reset_rbl[1] = rbl_reset_low_2
@@ -194,7 +196,7 @@ let reset_sae[1] = sae_reset_2
 let reset_sae[2] = sae_reset_3
 let reset_sae[3] = sae_reset_4
 let reset_sae_v = vecmax(reset_sae)
-print wl_to_sae_ns wl_to_sae_01_ns wl_to_sae_10_ns wl_to_sae_11_ns trim_step_min_ps twl_lag_ps
+print wl_to_sae_ns wl_to_sae_01_ns wl_to_sae_10_ns wl_to_sae_11_ns trim_step_min_ps wl2_rise_00_ps wl2_rise_11_ps
 print rwl_edge_ps rbl1_min_v rbl2_min_v rbl3_min_v rbl4_min_v inverter1_ps reset_ns reset_max_ns reset_rbl_v reset_sae_v
 print stage_ps
 .endc

@@ -18,7 +18,8 @@ xdriverreplica replica_n rwl vvdd 0 wl_driver
 xclampreplica rwl sleep 0 wl_clamp
 crwl rwl 0 32f
 
-* replica precharge gate held low by the always-on gate; code 11, so every trim wordline is joined to its stage's
+* replica precharge gate held low by the always-on gate; code 11, so every trim row's switches are on and only its
+* stage wordline keeps it from conducting
 xbuf_rpre low_in 0 0 vdd vdd rpre_n sky130_fd_sc_hd__buf_2
 xbuf_trim0 high_in 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbuf_trim1 high_in 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
@@ -29,7 +30,6 @@ csae sae 0 90f
 .tran 0.5n 320n
 .save v(xchain.rbl1) v(xchain.rbl2) v(xchain.rbl3) v(xchain.rbl4) v(rwl) v(replica_n)
 + v(xchain.wl2) v(xchain.wl3) v(xchain.wl4) v(xchain.wl5) i(vdd)
-+ v(xchain.xcolumn.twl1_1) v(xchain.xcolumn.twl2_1) v(xchain.xcolumn.twl3_1) v(xchain.xcolumn.twl4_1)
 
 .control
 run
@@ -53,47 +53,18 @@ foreach window 1 2
     let wl_high = high gt wl_high ? high : wl_high
   end
 
-  * highest trim wordline, and how far one gets above its stage wordline; the extracted column names only the
-  * first trim row of each stage, whose gate is the same as the other two
-  let twl_high = -10
-  let twl_above = -10
-  let gap = v(xchain.xcolumn.twl1_1) - v(rwl)
-  meas tran high max v(xchain.xcolumn.twl1_1) from=$from to=$to
-  meas tran above max gap from=$from to=$to
-  let twl_high = high gt twl_high ? high : twl_high
-  let twl_above = above gt twl_above ? above : twl_above
-  let gap = v(xchain.xcolumn.twl2_1) - v(xchain.wl2)
-  meas tran high max v(xchain.xcolumn.twl2_1) from=$from to=$to
-  meas tran above max gap from=$from to=$to
-  let twl_high = high gt twl_high ? high : twl_high
-  let twl_above = above gt twl_above ? above : twl_above
-  let gap = v(xchain.xcolumn.twl3_1) - v(xchain.wl3)
-  meas tran high max v(xchain.xcolumn.twl3_1) from=$from to=$to
-  meas tran above max gap from=$from to=$to
-  let twl_high = high gt twl_high ? high : twl_high
-  let twl_above = above gt twl_above ? above : twl_above
-  let gap = v(xchain.xcolumn.twl4_1) - v(xchain.wl4)
-  meas tran high max v(xchain.xcolumn.twl4_1) from=$from to=$to
-  meas tran above max gap from=$from to=$to
-  let twl_high = high gt twl_high ? high : twl_high
-  let twl_above = above gt twl_above ? above : twl_above
-
   meas tran idd_avg avg i(vdd) from=$from to=$to
   if $window = 1
     let rbl_sleep_min_v = rbl_low
     let rwl_sleep_max_v = wl_high
-    let twl_sleep_max_v = twl_high
-    let twl_sleep_above_v = twl_above
     let idd_chain_ua = -idd_avg * 1e6
   else
     let rbl_ramp_min_v = rbl_low
     let rwl_ramp_max_v = wl_high
-    let twl_ramp_max_v = twl_high
-    let twl_ramp_above_v = twl_above
     let idd_ramp_ua = -idd_avg * 1e6
   end
 end
-print rbl_sleep_min_v rwl_sleep_max_v twl_sleep_max_v twl_sleep_above_v idd_chain_ua
-print rbl_ramp_min_v rwl_ramp_max_v twl_ramp_max_v twl_ramp_above_v idd_ramp_ua
+print rbl_sleep_min_v rwl_sleep_max_v idd_chain_ua
+print rbl_ramp_min_v rwl_ramp_max_v idd_ramp_ua
 .endc
 .end

@@ -1,52 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=BL}
-C {iopin.sym} -300 -280 0 0 {name=p2 lab=BLB}
-C {ipin.sym} -300 -260 0 0 {name=p3 lab=WL}
-C {ipin.sym} -300 -240 0 0 {name=p4 lab=TRIM}
-C {ipin.sym} -300 -220 0 0 {name=p5 lab=RPRE_N}
-C {iopin.sym} -300 -200 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -300 -180 0 0 {name=p7 lab=VSS}
-T {idle precharge: the bitcell's pull-ups, with their gates on RPRE_N and their sources behind M7, lift the inner nodes of an idle row to VDD while the replica bitlines are precharged} -100 -130 0 0 0.2 0.2 {}
-T {they are off through the read, so an idle row's access devices see a floating node at VDD and never a supply} -100 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IDLE}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RPRE_N}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=Q}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=0.42 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=IDLE}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=RPRE_N}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=QB}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-T {read path as in the stage row, with the pull-down gates on the trim bit} 500 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=0.84 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=Q}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=TRIM}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 W=0.84 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=QB}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=TRIM}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 20 170 0 0 {name=l17 lab=BL}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=WL}
-C {lab_pin.sym} 20 230 0 0 {name=l19 lab=Q}
-C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M6 W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 320 170 0 0 {name=l21 lab=BLB}
-C {lab_pin.sym} 280 200 0 0 {name=l22 lab=WL}
-C {lab_pin.sym} 320 230 0 0 {name=l23 lab=QB}
-C {lab_pin.sym} 320 200 0 0 {name=l24 lab=VSS}
-T {off in an enabled row, so the pull-ups never fight the pull-downs} 500 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M7 W=0.42 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 620 170 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 580 200 0 0 {name=l26 lab=TRIM}
-C {lab_pin.sym} 620 230 0 0 {name=l27 lab=IDLE}
-C {lab_pin.sym} 620 200 0 0 {name=l28 lab=VDD}
