@@ -10,18 +10,8 @@ C {ipin.sym} -300 -260 0 0 {name=p3 lab=WL}
 C {ipin.sym} -300 -240 0 0 {name=p4 lab=TRIM}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=VSS}
-T {pull-ups kept as drawn in the bitcell but gated off} -100 -70 0 0 0.2 0.2 {}
+T {no pull-ups: with the pull-down gates on TRIM their VDD gates cannot be contacted at the row pitch} -100 -70 0 0 0.2 0.2 {}
 T {pull-downs off in an idle row too, so its access devices turn on no channel and load the stage wordline less} 500 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=Q}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=0.42 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=QB}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=0.84 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=Q}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=TRIM}

@@ -1,8 +1,7 @@
-# replica column: four stages of four mirrored replica rows, the three trim rows of a stage first and its
-# stage row last; the trim gates and beside each stage row its inverter sit in one strip right of the rows,
-# so that each inverter is next to the rows that its wordline drives, and each stage precharge sits left of
-# its stage row to keep the stage bitline short; the wordlines run on one metal2 track over the strip and
-# the trim bits come from the right on metal4
+# replica column: four stages of four mirrored rows, the three trim rows of a stage first and its stage row
+# last, every row on the stage wordline; each stage inverter sits beside its stage row and each stage precharge
+# left of it to keep the stage bitline short; the wordlines run on one metal2 track over the inverters' left
+# part, and the trim bits leave each trim row on metal1
 file delete -force replica_column.mag
 cellname create replica_column
 load replica_column
@@ -10,14 +9,14 @@ snap internal
 
 set pitch 2.38
 set strip 3.3
-set track [expr {$strip + 1.3}]
+set track [expr {$strip + 0.6}]
 set output_x [expr {$strip + 1.72}]
 set precharge_x -0.25
 set rbl_x [expr {$precharge_x - 0.72}]
 set rpre_x [expr {$precharge_x - 1.4}]
 set left [expr {$precharge_x - 2.18}]
 set trim1_x 10.4
-set trim0_x 11.15
+set trim0_x 11.0
 set vss_x 11.6
 set vdd_x 12.0
 set right 12.25
@@ -70,15 +69,17 @@ proc label_at {name layer x0 y0 x1 y1} {
     label $name c $layer
 }
 
-# rows, rails, wells and supply straps
-for {set row 0} {$row < 16} {incr row} {
+# rows, rails, wells and supply straps; only the edges beside a stage row hold pmos
+for {set row 3} {$row < 16} {incr row 4} {
     place replica_row row$row 0 $row
 }
 for {set edge 0} {$edge <= 16} {incr edge} {
     set y [expr {$edge * $pitch}]
     if {$edge % 2} {
         rect metal1 $left [expr {$y - 0.14}] $right [expr {$y + 0.14}]
-        rect nwell $left [expr {$y - 0.965}] $right [expr {$y + 0.965}]
+        if {$edge % 4 == 3} {
+            rect nwell $left [expr {$y - 0.965}] $right [expr {$y + 0.965}]
+        }
         rect via1 [expr {$vdd_x - 0.13}] [expr {$y - 0.13}] [expr {$vdd_x + 0.13}] [expr {$y + 0.13}]
     } else {
         rect metal1 0 [expr {$y - 0.14}] $right [expr {$y + 0.14}]
@@ -101,28 +102,24 @@ for {set stage 0} {$stage < 4} {incr stage} {
         }
     }
 
-    # trim rows, the stage wordline dropping onto each gate pad
-    # the trim bits cross the wordline track over its vias, so they run on metal4, where they couple less to it
+    # trim rows, each on the stage wordline and its trim bit
     set low($stage) {}
     for {set k 0} {$k < 3} {incr k} {
         set row [expr {$first + $k}]
-        place replica_trim_gate trim[expr {$stage + 1}]_[expr {$k + 1}] $strip $row
-        hwire 3.0 $strip [gy $row 1.35]
-        set y [gy $row 0.93]
+        place replica_trim_switch row$row 0 $row
+        set y [gy $row 1.35]
+        hwire 3.0 $track $y
         via1 $track $y
         lappend low($stage) $y
-        set x [expr {$strip + 0.3}]
-        via1 $x $y
-        via2 $x $y
-        via3 $x $y
+        set y [gy $row 1.965]
         if {$k == 0} {
-            rect metal4 $x [expr {$y - 0.15}] $trim0_x [expr {$y + 0.15}]
-            via3 $trim0_x $y
+            hwire 3.0 $trim0_x $y
+            via1 $trim0_x $y
+            via2 $trim0_x $y
             lappend trim_rows(0) $y
         } else {
-            rect metal4 $x [expr {$y - 0.15}] $trim1_x [expr {$y + 0.15}]
-            via3 $trim1_x $y
-            via2 $trim1_x $y
+            hwire 3.0 $trim1_x $y
+            via1 $trim1_x $y
             lappend trim_rows(1) $y
         }
     }
@@ -158,10 +155,11 @@ for {set stage 0} {$stage < 4} {incr stage} {
     via1 $rpre_x $y
     lappend rpre_rows $y
 
-    # inverter output up past the end of this stage's wordline and over onto the track
+    # inverter output up into the next stage's first trim row and over onto the track there, so that the next
+    # wordline never passes this stage's bitline strap
     set y [gy $last 1.895]
     via1 $output_x $y
-    set jog [gy $last 0.9]
+    set jog [gy [expr {$last + 1}] 0.7]
     if {$stage < 3} {
         vwire $output_x [expr {$y - 0.16}] [expr {$jog + 0.13}]
         rect metal2 [expr {$track - 0.13}] [expr {$jog - 0.13}] [expr {$output_x + 0.13}] [expr {$jog + 0.13}]
