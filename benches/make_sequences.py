@@ -156,9 +156,13 @@ def preload_ic(rows):
     return lines
 
 
-# every row in both passes; consecutive rows alternate in parity, so every read after the first of a pass
-# toggles all bits
-RW_ROWS = tuple(range(16))
+# Each pass writes rows 0 to 10, then five pairs of a write and a read in the next cycle, then reads the other
+# rows. The pairs read the row just written (rows 12, 11 and 14), another row holding the same word (row 1 after
+# row 13) and a row holding the inverse word (row 0 after row 15). Consecutive reads alternate in row parity, so
+# every read after the first of a pass toggles all bits.
+RW_FIRST_WRITES = tuple(range(11))
+RW_AFTER_WRITES = ((12, 12), (13, 1), (15, 0), (11, 11), (14, 14))
+RW_LAST_READS = (3, 2, 5, 4, 7, 6, 9, 8, 13, 10, 15)
 # a 15 ns cycle keeps one corner of all 64 accesses near the CPU time of the 20 ns cycle with 48
 RW_PERIOD_NS = 15.0
 # one row on each line of both predecoders, A[1:0] and A[3:2]
@@ -174,9 +178,12 @@ def rw(period):
     sequence = Sequence()
     sequence.wake()
     for inverse in (False, True):
-        for row in RW_ROWS:
+        for row in RW_FIRST_WRITES:
             sequence.access(period, row, True, checkerboard(row, inverse))
-        for row in RW_ROWS:
+        for written, read in RW_AFTER_WRITES:
+            sequence.access(period, written, True, checkerboard(written, inverse))
+            sequence.read(period, read, checkerboard(read, inverse))
+        for row in RW_LAST_READS:
             sequence.read(period, row, checkerboard(row, inverse))
     sequence.finish(period)
     return sequence
@@ -217,11 +224,11 @@ def wake(sleep_cycles):
 
 # reads that toggle every bit, each in the cycle after a write, of the written row and of another row, at
 # code 00 and at the fastest code 11; rows 9 and 3 hold 0 from the start and the rows written in between
-# differ from the rows read, so a read of the wrong row is seen. The wake-up edges come 15 ns apart, the
-# shortest cycle of the macro's benches, and the first access waits 45 ns after the main header turns on,
-# so VVDD has settled.
+# differ from the rows read, so a read of the wrong row is seen. The wake-up edges come 20 ns apart, the
+# datasheet's shortest spacing, which lets the weak header stage bring VVDD near the rail before the main
+# stage closes, and the first access waits 50 ns after the main header turns on, so VVDD has settled.
 MODEL_FIRST_EDGE_NS = 25.0
-MODEL_WAKE_PERIOD_NS = 15.0
+MODEL_WAKE_PERIOD_NS = 20.0
 MODEL_SETTLE_NS = 30.0
 MODEL_PERIOD_NS = 15.0
 MODEL_PRELOAD = {9: 0x0000, 3: 0x0000}
