@@ -1,7 +1,4 @@
-# stage inverter in the strip beside a stage's last row, with a trim gate mirrored against it on both edges;
-# the nmos, the vss stub and the substrate tap repeat the trim gate's, the vdd stubs that face the trim
-# gate's stubs repeat them too, the other one ends 0.045 um past the edge to keep li spacing to its nand
-# output, and the pmos outputs sit clear of its stubs
+# stage inverter in the strip beside a stage's last row
 file delete -force replica_inverter.mag
 cellname create replica_inverter
 load replica_inverter
@@ -26,10 +23,9 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # devices
-# the pmos tops stay level with the trim gate's to keep poly spacing between the gate ends across the
-# edge, so the wider fingers reach down and the input poly and n-well edge move down with them
+# the wider fingers reach down from the row edge, so the input poly and n-well edge move down with them
 device nfet_01v8 pulldown 2.38 0.445 w 0.42 l 0.15
-set fingers {1.50 1.94 2.38 2.82 3.26}
+set fingers {1.50 1.94 2.38 2.82 3.26 3.70}
 set index 0
 foreach x $fingers {
     device pfet_01v8 pullup_$index $x 1.745 w 0.8 l 0.15
@@ -40,7 +36,7 @@ foreach x $fingers {
 foreach x $fingers {
     rect poly [expr {$x - 0.075}] 1.12 [expr {$x + 0.075}] 1.7
 }
-rect poly 0.435 1.12 3.335 1.27
+rect poly 0.435 1.12 3.775 1.27
 rect poly 2.305 0.6 2.455 1.27
 rect poly 0.525 0.6 0.675 1.27
 rect poly 0.435 0.285 0.765 0.615
@@ -59,7 +55,7 @@ rect metal1 1.555 1.78 3.625 2.01
 # supplies and taps
 rect li 2.075 -0.085 2.245 0.5
 rect mcon 2.075 -0.085 2.245 0.085
-foreach {x top} {1.28 2.425 2.16 2.465 3.04 2.465} {
+foreach {x top} {1.28 2.425 2.16 2.465 3.04 2.465 3.92 2.465} {
     rect li [expr {$x - 0.085}] 1.8 [expr {$x + 0.085}] $top
     rect mcon [expr {$x - 0.085}] [expr {$top - 0.17}] [expr {$x + 0.085}] $top
 }
