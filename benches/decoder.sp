@@ -9,10 +9,10 @@ xone vdd wl vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=16
 cwire wl vss 10f
 .ends
 
-* first stage of the replica chain: two replica access gates and about 2.5 fF of trim gates
+* first stage of the replica chain: the access gates of its stage row and three trim rows, and its drawn wire
 .subckt chain_load rwl vss
-xaccess vss rwl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2
-ctrim rwl vss 2.5f
+xaccess vss rwl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=8
+cwire rwl vss 4.7f
 .ends
 
 vdd vdd 0 {vdd}

@@ -20,12 +20,12 @@ def row_decoder():
     lines += ["", "* replica row", "xgatereplica VVDD VVDD WLEN_G REPLICA_N VVDD VSS row_gate",
               "xdriverreplica REPLICA_N RWL VVDD VSS wl_driver", "xclampreplica RWL SLEEP VSS wl_clamp", "",
               "* RWL dummy: a wordline's 32 access gates and 10 fF, less the chain's eight access gates (the stage row and the",
-              "* three trim rows of stage 1, on RWL at every code) and the 5.9 fF of RWL wire in the drawn column. An access",
+              "* three trim rows of stage 1, on RWL at every code) and the 4.7 fF of RWL wire in the drawn column. An access",
               "* gate on a stored 0 inverts as WL rises and one on a stored 1 shows only overlap, so the dummy keeps both",
               "* kinds, 8 with drain and source at VSS and 16 at VDD.",
               "xdummyzero VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=8",
               "xdummyone VDD RWL VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=16",
-              "cdummy RWL VSS 4f", "", "* wires"]
+              "cdummy RWL VSS 5.3f", "", "* wires"]
     lines += [f"cwirea{bit} A{bit} VSS 2f" for bit in range(4)] + ["cwirewlen WLEN VSS 2f"]
     lines += [f"cwire{name}{line} {name.upper()}{line} VSS 8.1f" for name in "pq" for line in range(4)]
     lines += ["cwirewlen_g WLEN_G VSS 8.1f", "cwiresleep SLEEP VSS 8.1f"]

@@ -262,6 +262,6 @@ The logic bench (benches/logic_tb.sv, doc/notes/logic-bench.md) checks the model
 
 ## Layout
 
-The drawn blocks are the replica column with its trim gates, precharge, stage inverters and SAE driver, the reference replica bitline, the sense amplifier, the column precharge and the write driver. Each is one Magic Tcl script under layout/, and signoff/replica_chain.toml and signoff/sense_amp.toml hold them to DRC, LVS and their own row. The views were drawn by doc/layout_png.py from the GDS of signoff's extraction (`make layout-plots`).
+The drawn blocks are the replica column with its trim rows, precharge, stage inverters and SAE driver, the reference replica bitline, the sense amplifier, the column precharge and the write driver. Each is one Magic Tcl script under layout/, and signoff/replica_chain.toml and signoff/sense_amp.toml hold them to DRC, LVS and their own row. The views were drawn by doc/layout_png.py from the GDS of signoff's extraction (`make layout-plots`).
 
 ![sense amplifier](layout_sense_amp.png) ![replica column](layout_replica_column.png) ![reference replica bitline](layout_replica_reference.png)

@@ -17,14 +17,14 @@ The sense amplifier is the voltage latch of Fig. 1b. Its internal nodes follow t
 
 ## Replica chain
 
-The replica column has 16 rows of replica_row, the bitcell with both pull-down gates at VDD and both pull-ups off. It is cut into four stages of four rows, and in each stage BL and BLB of the rows are joined into one replica bitline. Row 0 of a stage takes the stage wordline (RWL for stage 1, the previous stage's inverter for the others). Rows 1 to 3 are trim rows, each with its own wordline from a replica_trim_gate (a NAND2 and an inverter) enabled by TRIM0 (row 1) or TRIM1 (rows 2 and 3). An idle trim row therefore has its access gates at 0, and the stage wordline sees one NAND input per trim row at every code.
+The replica column has 16 rows. It is cut into four stages of four rows, and in each stage BL and BLB of the rows are joined into one replica bitline. Every row of a stage takes the stage wordline (RWL for stage 1, the previous stage's inverter for the others). Row 0 of a stage is replica_row, the bitcell with both pull-down gates at VDD and both pull-ups off. Rows 1 to 3 are trim rows (replica_trim_switch), the same cell with an nmos switch between each bitline and its access device and the switches and pull-downs on TRIM0 (row 1) or TRIM1 (rows 2 and 3). An idle trim row's switches are off, so its floating inner nodes never reach the bitline, and an enabled row reads whenever the stage wordline is high. The stage wordline therefore carries eight access gates at every code.
 
-Each stage bitline carries, besides its eight access drains, a replica_precharge PMOS (0.84/0.15, gate RPRE_N, on VDD), the trip inverter, and a periphery dummy of one side of a precharge, a write driver and a sense amplifier (all off, supplied from VDD so that nothing leaks to the collapsed VVDD in sleep). No capacitor is added. The stage inverter (4.0/0.15 PMOS, 0.42/0.15 NMOS) has its DC trip at 0.74 V at ss_cold and drives the next stage wordline with its drawn wire. The fourth inverter drives sae_driver, two inverters on VVDD skewed for the rising edge (first NMOS 2.25 um, output PMOS 18 um), for the 16 sense amplifiers, 10 fF of SAE wire and 10 fF of control and output latches. The replica column and the reference are drawn (replica-layout.md), and the level above them, spice/replica_chain.spice and spice/replica_single.spice, holds the dummies and the runs to them.
+Each stage bitline carries, besides its eight access drains, a replica_precharge PMOS (0.84/0.15, gate RPRE_N, on VDD), the trip inverter, and a periphery dummy of one side of a precharge, a write driver and a sense amplifier (all off, supplied from VDD so that nothing leaks to the collapsed VVDD in sleep). No capacitor is added. The stage inverter (4.8/0.15 PMOS, 0.42/0.15 NMOS) has its DC trip near 0.75 V at ss_cold and drives the next stage wordline with its drawn wire. The fourth inverter drives sae_driver, two inverters on VVDD skewed for the rising edge (first NMOS 2.25 um, output PMOS 18 um), for the 16 sense amplifiers, 10 fF of SAE wire and 10 fF of control and output latches. The replica column and the reference are drawn (replica-layout.md), and the level above them, spice/replica_chain.spice and spice/replica_single.spice, holds the dummies and the runs to them.
 
 | Cell | Ports, in order | Expects |
 | --- | --- | --- |
 | replica_row | BL BLB WL VDD VSS | WL at VSS for a dummy row |
-| replica_trim_gate | WL TRIM TWL VDD VSS | TRIM static at VDD level; TWL follows WL when TRIM = 1, else 0 |
+| replica_trim_switch | BL BLB WL TRIM VDD VSS | TRIM static at VDD level; the row reads when WL and TRIM are both high |
 | replica_inverter | RBL WL VDD VSS | input a replica bitline, output the next stage wordline |
 | replica_precharge | RBL RPRE_N VDD | RPRE_N low at rest and through sleep |
 | sae_driver | IN SAE VVDD VSS | IN from the fourth stage inverter |

@@ -1,24 +1,24 @@
 # Replica column and reference layout
 
-The drawn core of the MDRBD timing chain is two Magic blocks, replica_column and replica_reference, built by `make layouts` from the scripts under layout/. Both are placed from the same five leaf layouts (replica_row, replica_trim_gate, replica_precharge, replica_inverter and sae_driver), each drawn with the kit's MOSFET generator and flattened into its leaf, so a leaf .mag holds no generator subcells. The three periphery dummies on the replica bitlines are drawn too: precharge and write_driver by the scripts of the same name, sense_amp by its own script. The wire estimates of the level above stay in spice/replica_chain.spice and spice/replica_single.spice and cover only the runs from each replica bitline to its dummies.
+The drawn core of the MDRBD timing chain is two Magic blocks, replica_column and replica_reference, built by `make layouts` from the scripts under layout/. Both are placed from the same five leaf layouts (replica_row, replica_trim_switch, replica_precharge, replica_inverter and sae_driver), each drawn with the kit's MOSFET generator and flattened into its leaf, so a leaf .mag holds no generator subcells. The three periphery dummies on the replica bitlines are drawn too: precharge and write_driver by the scripts of the same name, sense_amp by its own script. The wire estimates of the level above stay in spice/replica_chain.spice and spice/replica_single.spice and cover only the runs from each replica bitline to its dummies.
 
 ## Cells
 
 | Cell | Size (um) | Contents |
 | --- | --- | --- |
 | replica_row | 3.0 x 2.38 pitch | access, pull-down and gated-off pull-up devices of the 6T cell, substrate tap, n-well tap |
-| replica_trim_gate | 4.06 x 2.38 | transmission gate of two 0.5 um fingers a type, idle hold and trim bit inverter on the row's rails and well, stage wordline pad for a via from above |
-| replica_inverter | 5.1 x 2.38 | stage inverter, nmos 0.42 um, pmos 4.0 um as five 0.8 um fingers |
+| replica_trim_switch | 3.0 x 2.38 pitch | the replica row with a 0.42 um nmos switch between each bitline contact and its access device, switches and pull-downs on the row's trim bit |
+| replica_inverter | 5.1 x 2.38 | stage inverter, nmos 0.42 um, pmos 4.8 um as six 0.8 um fingers |
 | replica_precharge | 2.18 x 2.38 | precharge pmos as two 0.42 um fingers, no VSS rail |
 | sae_driver | 6.72 x 4.86 | two inverters on VVDD in a well of their own, see below |
 | precharge | 3.0 x 3.1 | two 0.84 um precharge pmos sharing VVDD, 0.42 um equaliser on its own diffusion, n-well tap |
 | write_driver | 3.0 x 7.05 | DIN inverter, the two 1.0 um pull-down stacks in one diffusion, cross-coupled 0.42 um pmos pair |
-| replica_column | 14.68 x 43.4 | 16 rows, 12 trim gates, 4 inverters, 4 precharges, SAE driver |
+| replica_column | 14.68 x 43.4 | 4 stage rows, 12 trim rows, 4 inverters, 4 precharges, SAE driver |
 | replica_reference | 14.68 x 43.4 | 16 rows, 1 inverter, 1 precharge, SAE driver |
 
 The replica row reaches 3.0 um along the wordline, the floorplan's figure, and 2.38 um along the bitline against the floorplan's 2.0 um. The height is set by the 0.84 um pull-downs, the n-well spacing of 0.34 um to n-diffusion plus the generator's 0.31 um well overlap below the pull-ups, and the 0.19 um and 0.235 um spacings of the gate contacts to n- and p-diffusion. The array's wire estimates should therefore use 2.38 um a row. Rows are mirrored on every other row, so the VSS rail and substrate tap are shared at even row edges and the VDD rail and n-well at odd row edges.
 
-The stage inverter is mirrored against a trim gate at both of its row edges. Its nmos, VSS stub and substrate tap repeat those of the trim gate, the two VDD stubs that face the trim gate's stubs repeat them too, and the third stub ends 0.045 um past the row edge, which keeps 0.17 um of local interconnect to the trim gate's stage wordline column. The pmos drains sit at least 0.27 um from the trim gate's VDD stubs. The pmos diffusion ends 0.235 um below the row edge, level with the trim gate's pmos, because the gate ends of both cells must keep the poly spacing of 0.21 um across the edge. The 0.8 um fingers therefore reach down to 1.345 um, and the input poly that joins the six gates is a 0.15 um line just below them, with the n-well edge at 1.165 um. The five fingers have two shared drains and one at the end of the diffusion, and the output bar on metal1 spans only these three drains.
+The stage inverter sits in the strip beside its stage row. Its pmos diffusion ends 0.235 um below the row edge, and the six 0.8 um fingers reach down to 1.345 um, with the input poly that joins the seven gates a 0.15 um line just below them and the n-well edge at 1.165 um. The six fingers have three shared drains, which the output bar on metal1 joins.
 
 The SAE driver keeps the schematic's sizes as fingers, which LVS merges.
 
@@ -35,11 +35,11 @@ The write driver is one column pitch wide. From the bottom it holds a VVDD rail 
 
 ## Floorplan
 
-The rows occupy x = 0 to 3.0 um, row 0 at the bottom. BL and BLB run on metal2 at x = 0.28 um and 2.72 um, and each row's bitline stops 0.07 um short of its edges, so a stage cut is simply a missing join. Each stage has its three trim rows first and its stage row, the row on the stage wordline, last. The trim gates sit beside the trim rows in one strip from x = 3.3 um, and each stage's inverter beside its stage row in the same strip. The inverter of a stage therefore sits next to the first trim row of the following stage. Each stage's precharge sits left of its stage row, turned to face it, with its cell edge at x = -0.25 um and its drain at x = -0.97 um.
+The rows occupy x = 0 to 3.0 um, row 0 at the bottom. BL and BLB run on metal2 at x = 0.28 um and 2.72 um, and each row's bitline stops 0.07 um short of its edges, so a stage cut is simply a missing join. Each stage has its three trim rows first and its stage row last, and all four rows take the stage wordline. Each stage's inverter sits beside its stage row in a strip from x = 3.3 um. Each stage's precharge sits left of its stage row, turned to face it, with its cell edge at x = -0.25 um and its drain at x = -0.97 um.
 
-Every stage wordline runs on one metal2 track at x = 4.6 um over the strip. It drops by a via onto the gate pad of each trim gate of its stage and reaches the stage row on metal1. Beside the inverter this metal1 runs 0.16 um higher than the row's wordline, so it passes above the inverter's input poly rather than over it. The inverter output leaves its metal1 bar on metal2 at x = 5.02 um and steps over onto the track 0.9 um from the stage edge, above the end of the previous wordline. The fourth inverter's output runs straight up at x = 5.02 um into the SAE driver, which sits 0.5 um above row 15 with its own VVDD rail and n-well. No other track runs beside a stage wordline.
+Every stage wordline runs on one metal2 track at x = 3.9 um over the strip and reaches each row of its stage on metal1. Beside the inverter this metal1 runs 0.16 um higher than the row's wordline, so it passes above the inverter's input poly rather than over it. The inverter output leaves its metal1 bar on metal2 at x = 5.02 um and steps over onto the track in the next stage's first trim row. The fourth inverter's output runs straight up at x = 5.02 um into the SAE driver, which sits 0.5 um above row 15 with its own VVDD rail and n-well. No other track runs beside a stage wordline.
 
-Each stage bitline joins BL and BLB on a 0.3 um metal3 strap across its stage row, 0.45 um from the row's VSS edge, which runs from the precharge drain on the left to the inverter input at x = 3.9 um. The trim bits leave each trim gate by a via stack and run right on metal4, crossing the wordline track, to TRIM1 on metal2 at x = 10.4 um and TRIM0 on metal3 at x = 11.15 um. RPRE_N runs on metal2 at x = -1.65 um, left of the precharges, and the VSS and VDD straps at x = 11.6 and 12.0 um. The VDD rails and n-well bands of the odd row edges reach left over the precharges.
+Each stage bitline joins BL and BLB on a 0.3 um metal3 strap across its stage row, 0.45 um from the row's VSS edge, which runs from the precharge drain on the left to the inverter input at x = 3.9 um. Each trim row's trim bit leaves the row on metal1 along its edge and runs right, under the wordline track, to TRIM1 on metal2 at x = 10.4 um or TRIM0 on metal3 at x = 11.0 um. RPRE_N runs on metal2 at x = -1.65 um, left of the precharges, and the VSS and VDD straps at x = 11.6 and 12.0 um. The VDD rails and n-well bands of the odd row edges reach left over the precharges.
 
 The reference uses the same rows, pitch and strip. BL of all 16 rows is joined into RBL, BLB is tied to the VSS rail at every even row edge, and the wordlines of rows 1 to 15 are tied to VSS at the rows' edge. Its inverter, precharge, bitline strap and SAE driver are placed exactly as for the column's fourth stage, beside and above row 15, so the trip node is as short as WL5.
 
@@ -58,24 +58,26 @@ The verdict was SIGNOFF PASS.
 
 ## Extracted wiring capacitance
 
-Wiring capacitance is the sum of the capacitors that Magic extracts on the net. The present figures are from build/work/replica4/extracted, written by `signoff extract` from the layouts of the final run. The earlier columns are from build/work/replica2/run (the second floorplan, with the former SAE driver) and build/work/replica3/extracted (the 3.0 um stage pmos as six 0.5 um fingers, trim bits on metal3).
+Wiring capacitance is the sum of the capacitors that Magic extracts on the net. The column of switched trim rows is the sum of the capacitors on each net of the replica_column and replica_reference subcircuits that `signoff run signoff/replica_chain.toml` and `signoff sim signoff/sram.toml replica_caps --corner ss_cold` extracted on 2026-12-24 from the present layout. The column of NAND trim gates is from build/work/replica4/extracted, written by `signoff extract` from the layouts of the final run. The earlier columns are from build/work/replica2/run (the second floorplan, with the former SAE driver) and build/work/replica3/extracted (the 3.0 um stage pmos as six 0.5 um fingers, trim bits on metal3).
 
-| Net | Second floorplan (fF) | 3.0 um pmos (fF) | Now (fF) |
-| --- | --- | --- | --- |
-| RWL | 3.69 | 3.66 | 3.54 |
-| WL2 | 5.23 | 5.00 | 4.93 |
-| WL3 | 5.23 | 5.00 | 4.93 |
-| WL4 | 5.20 | 4.98 | 4.91 |
-| WL5 | 1.99 | 2.08 | 2.15 |
-| RBL1 | 6.37 | 5.75 | 5.50 |
-| RBL2 | 6.45 | 5.85 | 5.59 |
-| RBL3 | 6.45 | 5.85 | 5.59 |
-| RBL4 | 6.24 | 5.71 | 5.46 |
-| Reference RBL | 10.25 | 9.75 | 9.51 |
-| Reference TRIP | 1.87 | 2.00 | 2.07 |
-| SAE | 1.05 | 2.46 | 2.46 |
+| Net | Second floorplan (fF) | 3.0 um pmos (fF) | NAND trim gates (fF) | Switched trim rows (fF) |
+| --- | --- | --- | --- | --- |
+| RWL | 3.69 | 3.66 | 3.54 | 4.68 |
+| WL2 | 5.23 | 5.00 | 4.93 | 6.13 |
+| WL3 | 5.23 | 5.00 | 4.93 | 6.13 |
+| WL4 | 5.20 | 4.98 | 4.91 | 6.13 |
+| WL5 | 1.99 | 2.08 | 2.15 | 2.12 |
+| RBL1 | 6.37 | 5.75 | 5.50 | 5.31 |
+| RBL2 | 6.45 | 5.85 | 5.59 | 5.41 |
+| RBL3 | 6.45 | 5.85 | 5.59 | 5.41 |
+| RBL4 | 6.24 | 5.71 | 5.46 | 5.32 |
+| Reference RBL | 10.25 | 9.75 | 9.51 | 9.61 |
+| Reference TRIP | 1.87 | 2.00 | 2.07 | 2.11 |
+| SAE | 1.05 | 2.46 | 2.46 | 2.46 |
 
 About 3.0 fF of each stage wordline lies inside the leaves: 0.90 fF in the replica row, 0.39 fF in each trim gate and 0.91 fF on the inverter's output. The transmission gates that replaced the NAND gates (see Trim wordlines through transmission gates) carry 0.48 fF each, which takes WL2 to WL4 to 5.18 fF and RWL to 3.77 fF in an extraction of 2026-12-24, with every replica bitline unchanged. About 4.7 fF of each stage bitline does too: 0.90 fF of bitline in each of the four rows, 0.96 fF on the inverter's input (the poly that joins the six gates) and 0.17 fF on the precharge drain. The column adds about 2.0 fF to a stage wordline and 0.9 fF to a stage bitline. The periphery dummies add 0.57 fF (precharge), 0.76 fF (write driver) and 0.50 fF (sense amplifier) of wiring to each stage bitline through their BL pins. The SAE driver carries 0.68 fF on IN, 2.51 fF on its internal node and 2.44 fF on SAE, almost all of it on the local interconnect and the metal1 bar of the output drains.
+
+With the switched trim rows every stage wordline carries the access gates of all four rows of its stage and the metal1 to each, 6.13 fF of wiring against 5.18 fF with the transmission gates, and RWL 4.68 fF against 3.77 fF. Each stage bitline carries about 0.2 fF less than with the transmission gates.
 
 A stage bitline still couples 0.45 fF to its own wordline and 0.19 fF to the next, which the falling bitline meets as a rising edge on the other plate, and 0.34 fF to RPRE_N, mostly where the metal3 step to the precharge drain crosses the precharge's gate. A stage wordline couples 0.45 fF to the trim bits, about 0.17 fF of it inside the three trim gates and the rest where the metal4 trim runs cross the wordline track.
 
@@ -83,13 +85,13 @@ A stage bitline still couples 0.45 fF to its own wordline and 0.19 fF to the nex
 
 Every figure below is the replica_chain bench at the default code, with every cell of the bench simulated from its extracted netlist.
 
-| Corner | 3.0 um pmos (ns) | 4.0 um pmos as eight fingers (ns) | Now (ns) |
-| --- | --- | --- | --- |
-| tt | 0.726 | 0.714 | 0.693 |
-| ss_cold | 1.440 | 1.415 | 1.365 |
-| ff_hot | 0.524 | 0.515 | 0.506 |
+| Corner | 3.0 um pmos (ns) | 4.0 um pmos as eight fingers (ns) | Five fingers, NAND trim gates (ns) | Switched trim rows, 4.8 um pmos (ns) |
+| --- | --- | --- | --- | --- |
+| tt | 0.726 | 0.714 | 0.693 | 0.706 |
+| ss_cold | 1.440 | 1.415 | 1.365 | 1.394 |
+| ff_hot | 0.524 | 0.515 | 0.506 | 0.514 |
 
-The first column is build/work/replica3/run, with the 3.0 um stage pmos. The second is build/work/replica4/run1, the 4.0 um pmos drawn as eight 0.5 um fingers in a cell 5.98 um wide. The third is build/work/replica4/run, the final layout, with five 0.8 um fingers and the trim bits on metal4. The three runs simulate the same netlists of every other cell, including the sense amplifier whose SAE input carries 1.37 fF of wiring. The row of 1.4 ns is met at ss_cold by 35 ps.
+The first column is build/work/replica3/run, with the 3.0 um stage pmos. The second is build/work/replica4/run1, the 4.0 um pmos drawn as eight 0.5 um fingers in a cell 5.98 um wide. The third is build/work/replica4/run, the final layout, with five 0.8 um fingers and the trim bits on metal4. The three runs simulate the same netlists of every other cell, including the sense amplifier whose SAE input carries 1.37 fF of wiring. The row of 1.4 ns was met at ss_cold by 35 ps. The last column is `signoff run signoff/replica_chain.toml` of 2026-12-24 on the present layout, which gave SIGNOFF PASS with 6.4 ps of margin at ss_cold (Trim rows on the stage wordline, section Drawn and extracted).
 
 At ss_cold in build/work/replica4/run the four stages take 397, 271, 270 and 259 ps and the SAE driver with its load 168 ps, against 409, 291, 290, 275 and 174 ps in build/work/replica3/run. A sensitivity run on a copy of the deck of build/work/replica3/run1 gave, at ss_cold, 39 ps for 1 fF more on every stage bitline, 35 ps for 1 fF more on every stage wordline and WL5, and 5.6 ps for 10 fF more on SAE, so the chain is set by the stage bitlines and wordlines and hardly by the SAE load. What is left in the leaves is mostly the rows' own bitline and wordline, which replicate the array's and are not cut. The stage bitline's coupling to RPRE_N and the SAE driver's IN and internal node are the next candidates.
 

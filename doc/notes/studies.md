@@ -21,7 +21,7 @@ All at ss_cold. The ratio of 300 samples, 0.468, is inside the plan's 0.6 for th
 | build/work/lead/share and mc40a, 1.5 um stage pmos, estimated column wires | 30.5 | 31.8 | 66.1 | 69.1 | 8% |
 | build/studies/share and mc-schematic, 4.0 um stage pmos | 26.4 | 26.7 | 54.9 | 56.0 | 3% |
 
-The share outside the rows is the stage inverters, the trim gates, the precharges and the SAE driver together, against the plan's 30% for the inverters alone.
+The share outside the rows is the stage inverters, the trim gates (since replaced by switched trim rows), the precharges and the SAE driver together, against the plan's 30% for the inverters alone.
 
 ## Capacitance split
 

@@ -1,6 +1,6 @@
 # Trim rows on the stage wordline
 
-In this scheme every row of a stage, the stage row and its three trim rows, has its access gates on the stage wordline, and the static trim bit decides whether a trim row conducts read current. There are no trim wordlines and no trim gates on a wordline. The recommended cell, replica_trim_switch, is the replica row with one nmos switch between each bitline and its access device and the pull-down gates on the trim bit. spice/replica_column_switch.spice uses it in place of replica_trim_gate and replica_row for rows 1 to 3 of every stage, and the stage row stays replica_row. The study was made on the schematic only, and the existing column, its layout and its benches are unchanged.
+In this scheme every row of a stage, the stage row and its three trim rows, has its access gates on the stage wordline, and the static trim bit decides whether a trim row conducts read current. There are no trim wordlines and no trim gates on a wordline. The chosen cell, replica_trim_switch, is the replica row with one nmos switch between each bitline and its access device and the pull-down gates on the trim bit. The study below compared it with other ways on the schematic, in copies of the column that replaced the transmission-gate trim rows (Trim wordlines through transmission gates). The column now uses it for the three trim rows of every stage, and the stage row stays replica_row. Its drawn and extracted figures follow the study.
 
 An enabled row (TRIM high) reads through switch, access device and pull-down, so it conducts whenever the stage wordline is high. In an idle row (TRIM low) the switches and the pull-downs are off. Its inner nodes float, but the only path from them to the replica bitline is a switch whose gate is at 0 V, which stays off whatever level they reach, so an idle row can neither act as a source follower into the bitline nor dump charge into it or draw charge from it. The bitline sees each switch's drain, which has the size of the access drain that it replaces, so every stage bitline keeps the junction load of the column before the transmission gates. An idle access device has no driven source or drain, so it loads the stage wordline less than an enabled one.
 
@@ -13,7 +13,7 @@ An enabled row (TRIM high) reads through switch, access device and pull-down, so
 | M7, M8, trim switch, gate TRIM | 0.42/0.15 | a drain on the replica bitline equal to the access drain, so each stage bitline keeps its scaling to the real bitline (0.84 um slowed code 00 by 82 ps at ss_cold with the pull-downs at VDD) |
 | M1, M2, pull-up, gate VDD | 0.42/0.15 | kept as drawn in the bitcell and off |
 
-An enabled trim row has three devices in series against two in the stage row, so it carries somewhat less current than the stage row, and the codes are not exactly 4, 6 and 8 equal read paths per stage. In a layout the switch is a second poly line across the access diffusion between the bitline contact and the access gate, with the TRIM line running along the row beside the wordline. This layout has not been drawn.
+An enabled trim row has three devices in series against two in the stage row, so it carries somewhat less current than the stage row, and the codes are not exactly 4, 6 and 8 equal read paths per stage. In a layout the switch is a second poly line across the access diffusion between the bitline contact and the access gate, with the TRIM line running along the row beside the wordline. It is drawn so in layout/replica_trim_switch.tcl.
 
 ## Variants
 
@@ -27,6 +27,8 @@ An enabled trim row has three devices in series against two in the stage row, so
 The precharge of the first two variants was added so that an idle row's inner nodes start every read at a known level and are never driven during a read.
 
 ## Results
+
+The variant cells, their column netlists and benches/trim_rows.toml were removed from the tree when the switch was adopted and remain at commit 4f75a28, where every run of this section can be repeated.
 
 Every figure is from the schematic chain, one 64 ns transient with the four codes in turn at `.tran 5p 64n` (the 5 ps reference step), run on 2026-12-24. The benches are the variant copies of the replica_chain deck listed in benches/trim_rows.toml, which includes signoff/sram.toml and adds the new cells and benches. The transmission gate row at ss_cold was run again on this branch with `signoff sim signoff/sram.toml replica_chain --schematic --corner ss_cold` and gave the same figures as that note. Its ff_hot row and the before figures (0.936 ns and 0.356 ns at code 00) are quoted from Trim wordlines through transmission gates, section Results.
 
@@ -71,13 +73,29 @@ Every stage bitline falls to the rail at code 00 in every variant, so no idle ro
 
 The VDD current includes the kit buffers that hold SLEEP, RPRE_N and the trim bits, and the 86 nA more at code 11 at ff_hot is the leakage of the enabled rows, whose switches are on. A trim row can conduct only while its stage wordline is high, and every stage wordline stays low or clamped through sleep and the ramp, so no row conducts, at any code. The scheme has no trim wordline that could rise in sleep, which was the concern of finding 29 of the same review.
 
-## Verdict
+## Verdict of the schematic study
 
 The bitline switch with the pull-downs on the trim bit meets every aim on the schematic. The codes are monotonic at both corners, the smallest step is 45.9 ps at ss_cold and 18.1 ps at ff_hot, 00 to 11 is 32% at both corners, code 00 is 0.936 ns at ss_cold, the same as before the transmission gates, and an idle row carries at most 16 pA. The pull-down gate and footer variants move the codes strongly but miss the code 00 aim by 36% and 38% at ss_cold, and are not recommended.
 
-Before the scheme replaces the transmission gates, the following remain to be done: replica_caps and the 40-sample mc run on this column (the sigma ratio and Co), the trim sweep, the layout of the new row at the array's pitch and its extracted chain at the three corners of the replica_chain configuration, and the architecture's trim paragraph.
+## Drawn and extracted
+
+The scheme replaces the transmission gates in the product. replica_trim_switch is drawn at the replica row's pitch (layout/replica_trim_switch.tcl, Replica column and reference layout), rows 0 to 2 of every stage are trim rows, and each trim row's bit runs on metal1 along its row edge. The first extracted run put code 00 at 1.408 ns at ss_cold, over the 1.4 ns row (see Failures met below), so the stage inverter's pmos was widened from 4.0 um to 4.8 um. The figures below are from `signoff run signoff/replica_chain.toml` on 2026-12-24 on the present layout, every cell of the bench simulated from its extracted netlist, one 64 ns transient at the 5 ps reference step. The run gave SIGNOFF PASS with DRC and LVS clean on all ten cells and the planted stage cut caught.
+
+| Corner | 00 / 01 / 10 / 11 (ns) | Steps 00-01 / 01-10 / 10-11 (ps) | 00 to 11 | Longest reset (ns) |
+| --- | --- | --- | --- | --- |
+| tt | 0.706 / 0.535 / 0.459 / 0.417 | 171.3 / 75.5 / 42.6 | -41.0% | 1.667 |
+| ss_cold | 1.394 / 1.080 / 0.938 / 0.859 | 313.1 / 142.3 / 79.1 | -38.4% | 3.342 |
+| ff_hot | 0.514 / 0.390 / 0.336 / 0.306 | 123.6 / 54.0 / 30.7 | -40.5% | 1.252 |
+
+Code 00 is 1.394 ns at ss_cold against 1.392 ns with the transmission gates in the same kind of run (a run of the tree of commit 99d058f on 2026-12-24), 0.1% slower, and the codes fall monotonically at every corner. The steps are compared with the chain's sigma in the trim sweep (Trim sweep).
+
+`signoff sim signoff/sram.toml replica_caps --corner ss_cold` on the present tree gave Cs = 30.76 fF on stage 2's bitline and Cref = 45.41 fF on the reference, so Co = 16.11 fF and a bitline term of 0.479, against Cs = 25.99 fF, Cref = 44.16 fF, Co = 7.81 fF and 0.416 on the tree of commit 99d058f. The deck averages two bias points, VDD and half of VDD. At VDD Cs is 31.00 fF against 29.54 fF and Cref 49.01 fF against 48.36 fF, so Co moved from 10.7 fF to 13.0 fF. At half of VDD the stage bitline sits at the stage inverter's switching threshold (the next stage wordline was at 0.98 V in the operating point), and Cs there is 30.52 fF against 22.44 fF, most of the change. The same run with the stage pmos set back to 4.0 um in the extracted netlist gave 29.85 fF there, so the larger pmos accounts for little of it. The cause of the rest was not found in this session. Co is therefore not where it was, and the chain's sigma ratio from the mc bench (Trim sweep) is the figure that counts for the spread.
+
+`signoff sim signoff/sram.toml replica_sleep --corner ff_hot,ss_cold` on the extracted column at code 11, with the replica NAND and driver on VVDD, VVDD held at 0 V for 200 ns and then ramped to VDD in 40 ns, gave every replica bitline at VDD (1.95 V and 1.50 V) through sleep and the ramp, a highest replica or stage wordline of 0.40 mV in sleep and 0.77 mV in the ramp at ff_hot and 0.87 mV in the ramp at ss_cold, and 1.17 uA from VDD at ff_hot, most of it the kit buffers that hold SLEEP, RPRE_N and the trim bits.
 
 ## Failures met
+
+Drawn column, code 00 at 1.408 ns at ss_cold. The first extracted run of the drawn switched rows gave 1.4077 ns against the row's 1.4 ns, 15.6 ps more than the transmission gates. Each stage took about 4 ps more (409, 282, 282 and 267 ps against 405, 278, 278 and 263 ps), because every stage wordline now carries the six idle trim access gates and the metal1 to each trim row. A copy of the extracted deck with the stage pmos widened gave 1.383 ns at 4.8 um and 1.373 ns at 5.6 um, and one with the SAE driver's first nmos at 3.0 um gave 1.399 ns. The stage pmos is now six fingers of 0.8 um, 4.8 um, which drew to 1.394 ns.
 
 Pull-down gates and footer, code 00 36% slower at ss_cold. The precharge lifts an idle row's Q and QB to VDD (1.49 V at ss_cold, and 2.07 V at ff_hot after RPRE_N's rising edge couples into them through the pull-up gates). During the read they float. Once the stage bitline has fallen a threshold below the wordline, which at ss_cold is close to the stage inverter's trip point, the six idle nodes of a stage discharge into the bitline through their access devices, at up to 29 uA for each row. The stage 2 delay grew from 176 ps with the transmission gates to 258 ps. The footer adds its own floating node to Q and QB and is slightly worse. The cause is a floating inner node connected to the bitline by an access device that the stage wordline turns on, whatever level that node is precharged to, so the fix was to put the trim device between the bitline and the access device.
 

@@ -8,4 +8,4 @@ Each trim row has its own wordline, which was driven from the stage wordline thr
 
 ## Fix
 
-The NAND gate and inverter were replaced by a transmission gate from the stage wordline, as described in Trim wordlines through transmission gates (doc/notes/trim-transmission-gate.md). It makes the codes move SAE by about 20% at ff_hot, but at ss_cold the steps are still not monotonic, and that note gives the cause. The other way listed before, one stage wordline for all rows with the trim bit on the replica cells' pull-down gates, remains open and needs the source-follower case of design review entry 1 to be worked again.
+The NAND gate and inverter were replaced by a transmission gate from the stage wordline, as described in Trim wordlines through transmission gates (doc/notes/trim-transmission-gate.md). It makes the codes move SAE by about 20% at ff_hot, but at ss_cold the steps are still not monotonic, and that note gives the cause. The other way listed before, one stage wordline for all rows, was then worked out with a bitline switch in each trim row, which keeps an idle row's inner nodes off the bitline (the source-follower case of design review entry 1), and is the trim scheme of the column now (Trim rows on the stage wordline).

@@ -68,3 +68,7 @@ The first one-transient deck checked the reset 3.8 to 4.8 ns after RPRE_N fell. 
 In ngspice's control language `<` and `>` inside a `let` are taken as redirection, so a line such as `let low = a < b ? a : b` reads from a file or writes one instead of comparing. The earlier replica_sleep deck used both, so its lowest bitline and highest wordline saw only RBL1 and RWL, and a run of it at ff_hot on the extracted column left files named after the `vecmax` expressions and then stopped, because twl4_3 has no name in the extracted netlist. The decks now use `lt`, `gt` and vecmin or vecmax of a vector.
 
 The extracted column names only the first trim row of each stage (twlS_1), because the other two are symmetric and netgen gives them arbitrary names. replica_sleep therefore watches twl1_1 to twl4_1, whose gates are the same as the other rows'.
+
+## Outcome
+
+The transmission gates were replaced by trim rows on the stage wordline with a bitline switch in each row (Trim rows on the stage wordline), which fall monotonically at every corner, drawn and extracted. The sizing study above is the record of the attempts with a pass gate.
