@@ -165,8 +165,9 @@ stands in ``signoff/pending``.
      - Every trim row sits on its stage wordline from the start, and its trim bit switches its read current
        (``replica_trim_switch``: an nmos switch between each bitline and its access device, and the pull-down
        gates, on the trim bit). Transmission gates from the stage wordline were drawn first and failed at
-       ss_cold (entry 28). WL to SAE is TRIM_SS ns at ss_cold and TRIM_FF ns at ff_hot at codes 00 to 11,
-       extracted.
+       ss_cold (entry 28). The stage inverter's pmos grew from 4.0 to 4.8 um for the six access gates that
+       every stage wordline now carries. WL to SAE is 1.394, 1.080, 0.938 and 0.859 ns at ss_cold and 0.514,
+       0.390, 0.336 and 0.306 ns at ff_hot at codes 00 to 11, extracted (``doc/notes/trim-footer-study.md``).
      - ``replica_chain`` at every code in one transient, printing ``trim_step_min_ps``, held at ss_cold by the
        project's row ``trim_step``; ``make trim-sweep`` at ss_cold and ff_hot (``doc/notes/trim-sweep.md``).
    * - 22
@@ -207,7 +208,9 @@ stands in ``signoff/pending``.
        at 1.5 V and -40 C and load the stage wordline, so the codes ran 1.386, 1.256, 1.245 and 1.273 ns at
        ss_cold (``doc/notes/trim-transmission-gate.md``). Nine sizings and variants of a pass gate failed the
        same way. The switched trim row of entry 21 replaced them.
-     - ``replica_caps`` (Co CO_NOW fF at ss_cold, extracted); ``replica_chain`` at code 00.
+     - ``replica_caps`` at ss_cold, extracted: Co is 16.1 fF against 7.8 fF with the transmission gates, most of
+       it at the deck's half-rail bias point, where the stage inverter is at its threshold (13.0 against
+       10.7 fF at VDD); the cause is open. ``replica_chain`` at code 00.
    * - 29
      - Stage 1's trim rows, gated from the replica NAND's output on VVDD, would pull RBL1 against its always-on
        precharge in sleep at any code but 00.
@@ -243,5 +246,6 @@ stands in ``signoff/pending``.
      - rw and the model bench read rows in the cycle after a write, of the same row and of another. The cause
        is the sense amplifier's output pull-up, whose middle node keeps the charge of the last firing, so a
        firing in the same direction as the last one is about 20 ps slower (``doc/notes/read-after-write.md``).
-       SAF_FIX
+       Exchanging the two series pmos reverses the history rather than removing it (a read after a read 24 ps
+       slower, extracted), so the cell is unchanged, and the datasheet states the 16 ps penalty at ss_cold.
      - ``rw`` at every corner; ``model`` at every corner.

@@ -128,7 +128,11 @@ From the closing CI run of commit 95f5c53 (`signoff run signoff/sram.toml`, benc
 
 The specification's limit is 8 ns (stretch 5 ns) at every corner.
 
+A read whose sense amplifiers fire the same way as in the write of the cycle before, that is a read of the word just written from the same row or from another, is about 16 ps slower at ss_cold, all of it from SAE to SO. The middle node of each output pull-up keeps the charge of the last firing (doc/notes/read-after-write.md). rw reads rows in the cycle after a write, of the same row and of another, so its access figure is the worst over such reads too. The model's SAE to Q comes from plain reads, and the model bench's error covers the reads after writes that its transistor run makes.
+
 ### Read access against supply and temperature
+
+The sweeps below, the mismatch run and the setup and hold search were run before the replica column's trim rows were redrawn as switched rows. At code 00 the redrawn chain's WL to SAE is within 0.2% of the earlier one at ss_cold (replica_chain, extracted), so these figures stand for code 00.
 
 The model bench's transistor run (a write and two reads that move every bit of Q, drawn core extracted) and the model built from its block runs, swept at the tt process (`make access-sweep`, runs build/studies/access-vdd and access-temp of 2026-12-24; `signoff sim signoff/sram.toml model --corner tt --at vdd=...` and `--at temp=...`). The supply sweep is at 25 C and the temperature sweep at 1.8 V. The access is the worst of the two reads.
 
@@ -191,26 +195,32 @@ The mc bench runs the chain and the reference single replica bitline side by sid
 
 | Figure at ss_cold, 40 samples | MDRBD chain | Single replica bitline |
 | --- | --- | --- |
-| Mean RWL to SAE | 1.349 ns | 0.978 ns |
-| Slowest sample | 1.438 ns | 1.159 ns |
-| Sigma | 41.0 ps | 74.9 ps |
+| Mean RWL to SAE | 1.383 ns | 0.956 ns |
+| Slowest sample | 1.480 ns | 1.139 ns |
+| Sigma | 40.7 ps | 80.7 ps |
 
-The sigma ratio is 0.548 (the specification's goal is at most 0.7). A 300-sample run gave 0.468 (doc/notes/studies.md). The bitline differential at SAE was at least 1496.6 mV over the samples, against the specification's 100 mV, because the bitlines reach full swing before SAE at every corner.
+The sigma ratio is 0.504 (the specification's goal is at most 0.7). A 300-sample run of the earlier column with NAND trim gates gave 0.468 (doc/notes/studies.md). The bitline differential at SAE was at least 1498.6 mV over the samples, against the specification's 100 mV, because the bitlines reach full swing before SAE at every corner.
 
 ![SAE delay histograms](sae_histograms.png)
 
 ### Trim table
 
-TRIM[1:0] is static and adds read paths to every stage of the chain: TRIM[0] one row per stage and TRIM[1] two. The table is the trim sweep at ss_cold (`make trim-sweep`, 40 samples a code, drawn core extracted). Every row of the specification is held at code 00.
+TRIM[1:0] is static and adds read paths to every stage of the chain: TRIM[0] one trim row per stage and TRIM[1] two. Each trim row sits on its stage wordline and conducts only while its trim bit is set. The table is the trim sweep (`make trim-sweep`, doc/notes/trim-sweep.md, run on 2026-12-24, 40 samples at each corner, each sample reading at all four codes in one transient, drawn core extracted). The differential is the smallest signed bitline differential at SAE over the samples.
 
-| TRIM[1:0] | Read paths per stage | Mean RWL to SAE (ns) | Slowest of 40 (ns) | Sigma (ps) | Smallest bitline differential (mV) | Read errors |
-| --- | --- | --- | --- | --- | --- | --- |
-| 00 | 2 | 1.349 | 1.438 | 41.0 | 1496.6 | 0 |
-| 01 | 4 | 1.340 | 1.422 | 33.9 | 1496.3 | 0 |
-| 10 | 6 | 1.336 | 1.398 | 29.2 | 1496.4 | 0 |
-| 11 | 8 | 1.336 | 1.387 | 26.5 | 1496.3 | 0 |
+| Corner | TRIM[1:0] | Read paths per stage | Mean RWL to SAE (ns) | Slowest of 40 (ns) | Sigma (ps) | Sigma ratio | Smallest differential (mV) | Read errors |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 00 | 2 | 1.383 | 1.480 | 40.7 | 0.504 | 1498.6 | 0 |
+| ss_cold | 01 | 4 | 1.071 | 1.115 | 22.0 | 0.272 | 1480.4 | 0 |
+| ss_cold | 10 | 6 | 0.931 | 0.970 | 14.4 | 0.178 | 1451.0 | 0 |
+| ss_cold | 11 | 8 | 0.850 | 0.878 | 11.3 | 0.140 | 1409.7 | 0 |
+| ff_hot | 00 | 2 | 0.512 | 0.531 | 8.5 | 0.520 | 1870.0 | 0 |
+| ff_hot | 01 | 4 | 0.390 | 0.398 | 4.5 | 0.279 | 1759.9 | 0 |
+| ff_hot | 10 | 6 | 0.337 | 0.344 | 3.3 | 0.200 | 1662.9 | 0 |
+| ff_hot | 11 | 8 | 0.306 | 0.314 | 2.6 | 0.159 | 1578.0 | 0 |
 
-The fastest code that keeps the bitline margin is 11, but it is only 0.9% faster than 00 on the mean. Each trim row's wordline rises two gate delays after its stage wordline, later than the stage's own discharge, so the trim rows narrow the spread more than they shorten the delay (doc/notes/trim-gate-delay.md). This is a known limitation of this release.
+**The recommended code for every die is 11.** It is the fastest code whose slowest sample keeps the bitline differential at least 100 mV plus six sigmas of the sense amplifier's offset (160 mV at the 10 mV offset limit) at ss_cold and at ff_hot. Code 00 is the default and the code at which the specification's rows are held. The read access at code 11 is given under Timing.
+
+A per-die trim search is not part of this release. On a 16-row bitline the bitlines reach full swing before SAE at every code and corner, so every code reads correctly and a search that watches only Q has no failure to find. A search would need a test mode that makes the margin visible, such as a wordline underdrive or a shortened wordline pulse that limits the bitline swing, so that the fastest code that still reads correctly tells the die's margin.
 
 ## Supply current
 

@@ -56,9 +56,24 @@ In every read VVDD stood at 1.5001 V at the clock edge and fell to 1.483 V durin
 
 The delay comes from the sense amplifier's output stage. Each output is pulled up through two PMOS in series, from VVDD through a device gated by SAEB to the internal node OUTA (OUTB on the other side) and then through a device gated by the latch node to SO (SOB). OUTA is left floating while SAE is low. When SAE falls after a firing that raised SO, the device next to VVDD turns off at once, but the latch node reconnects to its bitline and rises only over a few hundred picoseconds, so the device next to SO stays on while SO is pulled low and shares OUTA's charge with it. OUTA is then left at about 1.38 V, against about 1.62 V on the side that did not fire, which coupling lifts above VVDD. The next firing in the same direction starts from the low OUTA and raises SO about 15 to 20 ps later. A read after a read that toggles Q always fires the other side, so only a read that follows a write of the same data meets this.
 
-## Fix not made
+## Fix tried and not made
 
-Exchanging the gates of the two series PMOS in each output pull-up, so that the device gated by SAEB sits next to SO and the one gated by the latch node next to VVDD, would remove the history. When SAE falls, the device next to SO would then turn off first and the latch-side device, still on, would hold the middle node at VVDD until the latch node rises. The sense amplifier is a drawn block with its own DRC, LVS and offset configuration, so the change was not made. The penalty is 15 ps at a 20 ps step limit, 0.5% of the access at ss_cold, and rw's access figure now includes it.
+Exchanging the gates of the two series PMOS in each output pull-up, so that the device gated by SAEB sits next to SO and the one gated by the latch node next to VVDD, was drawn and simulated on 2026-12-24 and does not remove the history. It reverses it. The latch node follows its bitline down only to about 0.97 V before SAE, which does not turn on a PMOS at VVDD, so the middle node is not recharged before a firing. The side that fired last keeps its middle node at VVDD, because the latch-node device holds it there after SAE falls. On the other side SAEB's fall connects the middle node to the low output, which pulls it down to 0.80 to 0.92 V, where the PMOS stops. A firing in the opposite direction to the last one, which is every read that follows a read and toggles Q, then starts from the low node.
+
+The comparison used a one-column deck made under build/ and kept out of the project: 16 bitcells, the io_column cells, the output latch with 10 fF on Q, and the SAE driver with 16 sense amplifiers on its wire, 19 cycles of 15 ns at ss_cold with a 5 ps step limit. The sense amplifier was taken from its schematic and from a Magic extraction of each layout with coupling capacitance (not signoff's extraction), on the tree of commit 291bdb8. Every read toggles Q.
+
+| Read | SAE to SO / SOB, pull-ups as drawn (ps) | SAE to SO / SOB, exchanged (ps) |
+| --- | --- | --- |
+| Schematic, after a read | 213.6 / 218.7 | 231.2 / 236.3 |
+| Schematic, after a write of the inverse word | 213.6 / 218.7 | 232.6 / 237.0 |
+| Schematic, after a write of the same word | 226.6 / 231.7 | 211.3 / 216.5 |
+| Extracted, after a read | 314.5 / 318.0 | 338.7 / 343.2 |
+| Extracted, after a write of the inverse word | 314.5 / 318.0 | 339.6 / 343.8 |
+| Extracted, after a write of the same word | 330.6 / 334.5 | 327.2 / 330.2 |
+
+The cell as drawn shows the 16 ps of the probe decks above and leaves its middle nodes at 1.385 V and 1.630 V. The exchange makes a read after a read 24 to 25 ps slower extracted and the slowest read 9 ps slower, so it was not made. A schematic variant that keeps the present order but gives both sides one shared middle node behind a single SAEB-gated device took 220.6 to 220.8 ps on SO and 225.8 to 226.0 ps on SOB for every kind of read, which removes the history at 7 ps more for a plain read. It has not been drawn, extracted or run through the offset configuration.
+
+The penalty therefore stays, about 16 ps of SAE to SO at ss_cold (0.6% of the access), stated in the datasheet. rw's access figure includes it, because rw times reads after writes of the same word, and the model bench's transistor run reads after writes too, so its error figure covers the reads that the model, whose SAE to Q comes from plain reads, makes a little fast.
 
 ## Time step
 
