@@ -132,7 +132,7 @@ A read whose sense amplifiers fire the same way as in the write of the cycle bef
 
 ### Read access against supply and temperature
 
-The sweeps below, the mismatch run and the setup and hold search were run before the replica column's trim rows were redrawn as switched rows. At code 00 the redrawn chain's WL to SAE is within 0.2% of the earlier one at ss_cold (replica_chain, extracted), so these figures stand for code 00.
+The sweeps below, the mismatch run and the setup and hold search were run on the earlier replica column, whose trim rows had their own wordlines from NAND gates. At code 00 the present chain's WL to SAE is 1.394 ns at ss_cold against 1.365 ns then (replica_chain, extracted), so these figures are about 2% fast on WL to SAE at code 00, some 30 ps of the access at ss_cold. They have not been run again.
 
 The model bench's transistor run (a write and two reads that move every bit of Q, drawn core extracted) and the model built from its block runs, swept at the tt process (`make access-sweep`, runs build/studies/access-vdd and access-temp of 2026-12-24; `signoff sim signoff/sram.toml model --corner tt --at vdd=...` and `--at temp=...`). The supply sweep is at 25 C and the temperature sweep at 1.8 V. The access is the worst of the two reads.
 
