@@ -209,8 +209,9 @@ stands in ``signoff/pending``.
        ss_cold (``doc/notes/trim-transmission-gate.md``). Nine sizings and variants of a pass gate failed the
        same way. The switched trim row of entry 21 replaced them.
      - ``replica_caps`` at ss_cold, extracted: Co is 16.1 fF against 7.8 fF with the transmission gates, most of
-       it at the deck's half-rail bias point, where the stage inverter is at its threshold (13.0 against
-       10.7 fF at VDD); the cause is open. ``replica_chain`` at code 00.
+       it at the deck's half-rail bias point, which lies on the fall of the stage inverter's input capacitance
+       at its threshold (13.0 against 10.7 fF at VDD alone); the sigma ratio from ``mc`` is 0.504 at code 00
+       against 0.548 before. ``replica_chain`` at code 00.
    * - 29
      - Stage 1's trim rows, gated from the replica NAND's output on VVDD, would pull RBL1 against its always-on
        precharge in sleep at any code but 00.

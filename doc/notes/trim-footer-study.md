@@ -89,7 +89,14 @@ The scheme replaces the transmission gates in the product. replica_trim_switch i
 
 Code 00 is 1.394 ns at ss_cold against 1.392 ns with the transmission gates in the same kind of run (a run of the tree of commit 99d058f on 2026-12-24), 0.1% slower, and the codes fall monotonically at every corner. The steps are compared with the chain's sigma in the trim sweep (Trim sweep).
 
-`signoff sim signoff/sram.toml replica_caps --corner ss_cold` on the present tree gave Cs = 30.76 fF on stage 2's bitline and Cref = 45.41 fF on the reference, so Co = 16.11 fF and a bitline term of 0.479, against Cs = 25.99 fF, Cref = 44.16 fF, Co = 7.81 fF and 0.416 on the tree of commit 99d058f. The deck averages two bias points, VDD and half of VDD. At VDD Cs is 31.00 fF against 29.54 fF and Cref 49.01 fF against 48.36 fF, so Co moved from 10.7 fF to 13.0 fF. At half of VDD the stage bitline sits at the stage inverter's switching threshold (the next stage wordline was at 0.98 V in the operating point), and Cs there is 30.52 fF against 22.44 fF, most of the change. The same run with the stage pmos set back to 4.0 um in the extracted netlist gave 29.85 fF there, so the larger pmos accounts for little of it. The cause of the rest was not found in this session. Co is therefore not where it was, and the chain's sigma ratio from the mc bench (Trim sweep) is the figure that counts for the spread.
+`signoff sim signoff/sram.toml replica_caps --corner ss_cold` on the present tree gave Cs = 30.76 fF on stage 2's bitline and Cref = 45.41 fF on the reference, so Co = 16.11 fF and a bitline term of 0.479, against Cs = 25.99 fF, Cref = 44.16 fF, Co = 7.81 fF and 0.416 on the tree of commit 99d058f. The deck averages two bias points, VDD and half of VDD. At VDD Cs is 31.00 fF against 29.54 fF and Cref 49.01 fF against 48.36 fF, so Co moved from 10.7 fF to 13.0 fF. At half of VDD the stage bitline sits at the stage inverter's switching threshold (the next stage wordline was at 0.98 V in the operating point against 0.91 V with the transmission gates), and Cs there is 30.52 fF against 22.44 fF, most of the change. Copies of both decks swept the bias of the stage and reference bitlines:
+
+| Bias, fraction of VDD | 1.0 | 0.8 | 0.6 | 0.55 | 0.5 | 0.45 | 0.3 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Cs, switched trim rows (fF) | 31.00 | 30.32 | 31.08 | 33.76 | 30.52 | 22.68 | 23.77 |
+| Cs, transmission gates (fF) | 29.54 | 28.91 | 29.58 | 30.70 | 22.44 | 21.03 | 22.11 |
+
+Away from the threshold the stage bitline carries 1.4 to 1.7 fF more than before at every bias, part of it the larger stage pmos. Between 0.55 and 0.45 of VDD its capacitance falls by about 8 fF as the stage inverter's input passes its threshold, and the deck's half-rail point lies on that fall, where a shift of the threshold by a few millivolts moves Cs by several femtofarads. The larger pmos and the heavier next wordline moved the threshold up, so the half-rail point now lands above the fall, where it landed below it before. A run with the stage pmos set back to 4.0 um in the extracted netlist gave 29.85 fF at half of VDD, so the pmos alone does not move it back. Co from this deck is therefore not where it was. The bitline term that it feeds is an estimate of the sigma ratio, and the mc bench measures the ratio itself (Trim sweep), 0.504 at code 00 against 0.548 before.
 
 `signoff sim signoff/sram.toml replica_sleep --corner ff_hot,ss_cold` on the extracted column at code 11, with the replica NAND and driver on VVDD, VVDD held at 0 V for 200 ns and then ramped to VDD in 40 ns, gave every replica bitline at VDD (1.95 V and 1.50 V) through sleep and the ramp, a highest replica or stage wordline of 0.40 mV in sleep and 0.77 mV in the ramp at ff_hot and 0.87 mV in the ramp at ss_cold, and 1.17 uA from VDD at ff_hot, most of it the kit buffers that hold SLEEP, RPRE_N and the trim bits.
 
