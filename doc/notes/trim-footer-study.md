@@ -96,7 +96,7 @@ Code 00 is 1.394 ns at ss_cold against 1.392 ns with the transmission gates in t
 | Cs, switched trim rows (fF) | 31.00 | 30.32 | 31.08 | 33.76 | 30.52 | 22.68 | 23.77 |
 | Cs, transmission gates (fF) | 29.54 | 28.91 | 29.58 | 30.70 | 22.44 | 21.03 | 22.11 |
 
-Away from the threshold the stage bitline carries 1.4 to 1.7 fF more than before at every bias, part of it the larger stage pmos. Between 0.55 and 0.45 of VDD its capacitance falls by about 8 fF as the stage inverter's input passes its threshold, and the deck's half-rail point lies on that fall, where a shift of the threshold by a few millivolts moves Cs by several femtofarads. The larger pmos and the heavier next wordline moved the threshold up, so the half-rail point now lands above the fall, where it landed below it before. A run with the stage pmos set back to 4.0 um in the extracted netlist gave 29.85 fF at half of VDD, so the pmos alone does not move it back. Co from this deck is therefore not where it was. The bitline term that it feeds is an estimate of the sigma ratio, and the mc bench measures the ratio itself (Trim sweep), 0.504 at code 00 against 0.548 before.
+Away from the threshold the stage bitline carries 1.4 to 1.7 fF more than before at every bias, part of it the larger stage pmos. Between 0.55 and 0.45 of VDD its capacitance falls by about 8 fF as the stage inverter's input passes its threshold, and the deck's half-rail point lies on that fall, where a shift of the threshold by a few millivolts moves Cs by several femtofarads. The half-rail point now lands on the high side of the fall, where it landed on the low side before. A run with the stage pmos set back to 4.0 um in the extracted netlist gave 29.85 fF at half of VDD, so the pmos alone does not move it back. Co from this deck is therefore not where it was. The bitline term that it feeds is an estimate of the sigma ratio, and the mc bench measures the ratio itself (Trim sweep), 0.504 at code 00 against 0.548 before.
 
 `signoff sim signoff/sram.toml replica_sleep --corner ff_hot,ss_cold` on the extracted column at code 11, with the replica NAND and driver on VVDD, VVDD held at 0 V for 200 ns and then ramped to VDD in 40 ns, gave every replica bitline at VDD (1.95 V and 1.50 V) through sleep and the ramp, a highest replica or stage wordline of 0.40 mV in sleep and 0.77 mV in the ramp at ff_hot and 0.87 mV in the ramp at ss_cold, and 1.17 uA from VDD at ff_hot, most of it the kit buffers that hold SLEEP, RPRE_N and the trim bits.
 
