@@ -186,9 +186,12 @@ stands in ``signoff/pending``.
      - moderate
      - The short decks that time edges for the trim steps and the model were compared with a 5 ps run at ss_cold
        and ff_hot: ``replica_chain`` runs at 5 ps, ``mc`` and the model's block runs at 10 ps, the model's
-       transistor run at 500 ps with trtol 1. The whole-macro benches keep 500 ps, and their error against a
-       5 ps run is stated beside rw's access.
-     - ``doc/notes/step-control.md``, runs of 2026-12-24 at ss_cold and ff_hot.
+       transistor run at 500 ps with trtol 1 (at most 0.87% from a 5 ps run on every timed read at both
+       corners). The whole-macro benches keep 500 ps with the default trtol, which reads 2.2% to 2.6% late
+       at ss_cold and 7.5% to 8.2% late at ff_hot at code 00 on the model bench's sequence; that error is
+       stated beside rw's access.
+     - ``doc/notes/step-control.md``, runs of 2026-12-24 at ss_cold and ff_hot (rw itself was not run at
+       5 ps).
    * - 24
      - HDR_MAIN_N was the Q of a flop that the next state also read and drove the main header's gates, so it
        fell in about 4 ns at ss_cold and a wake-up with edges 3 ns apart left READY and SLEEP both high. The
