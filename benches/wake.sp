@@ -11,6 +11,9 @@ vdd vdd 0 {vdd}
 + v(xsram.wl14) v(xsram.wl15)
 + i(vdd) v(xsram.vvdd) v(xsram.xreplica.rbl1) v(xsram.xreplica.rbl2) v(xsram.xreplica.rbl3) v(xsram.xreplica.rbl4)
 + v(xsram.rwl) v(xsram.xreplica.wl2) v(xsram.xreplica.wl3) v(xsram.xreplica.wl4)
+* trtol 1: with the default trtol of 7 the 500 ps limit let a 1.5 ns step through the wake-up ramp at fs_hot,
+* and a bitcell of row 15 flipped in the solution with its wordline at 0 V (doc/notes/wake-step-flip.md)
+.options trtol=1
 .tran 25p 1575n 0 500p
 
 .control

@@ -187,7 +187,7 @@ stands in ``signoff/pending``.
      - The short decks that time edges for the trim steps and the model were compared with a 5 ps run at ss_cold
        and ff_hot: ``replica_chain`` runs at 5 ps, ``mc`` and the model's block runs at 10 ps, the model's
        transistor run at 500 ps with trtol 1 (at most 0.87% from a 5 ps run on every timed read at both
-       corners). The whole-macro benches keep 500 ps with the default trtol, which reads 2.2% to 2.6% late
+       corners). rw and active keep 500 ps with the default trtol, which reads 2.2% to 2.6% late
        at ss_cold and 7.5% to 8.2% late at ff_hot at code 00 on the model bench's sequence; that error is
        stated beside rw's access.
      - ``doc/notes/step-control.md``, runs of 2026-12-24 at ss_cold and ff_hot (rw itself was not run at
@@ -233,7 +233,9 @@ stands in ``signoff/pending``.
    * - 32
      - A converged step in every whole-macro bench would cost about four times their CPU.
      - serious
-     - Only the short decks and the model's transistor run are converged; rw, wake and active keep 500 ps.
+     - Only the short decks and the model's transistor run are converged; rw, wake and active keep 500 ps,
+       wake with trtol 1 after a long step flipped a bitcell in its solution at fs_hot
+       (``doc/notes/wake-step-flip.md``).
      - ``doc/notes/step-control.md``; CPU per bench in ``doc/notes/cpu-time.md``.
    * - 33
      - A plain ``signoff run signoff/sram.toml`` starts eight simulations, and eight whole-macro runs of 3.1 GB

@@ -112,7 +112,7 @@ The wake bench (benches/wake.sp) writes four rows, sleeps for 12 cycles, wakes a
 
 ## Timing
 
-Every figure below names its run. The replica column, the reference replica bitline, the sense amplifiers, the column precharges and the write drivers are simulated from their extracted layouts (capacitance only) and every other cell from its schematic with estimated wire loads; signoff prints such rows as "on the schematic" because not every cell of the macro is drawn. The whole-macro benches and the model bench's block runs limit the transient step to 500 ps.
+Every figure below names its run. The replica column, the reference replica bitline, the sense amplifiers, the column precharges and the write drivers are simulated from their extracted layouts (capacitance only) and every other cell from its schematic with estimated wire loads; signoff prints such rows as "on the schematic" because not every cell of the macro is drawn. The whole-macro benches limit the transient step to 500 ps, rw and active with ngspice's default trtol and wake with trtol 1 (doc/notes/wake-step-flip.md). Against a 5 ps run of the same macro on the model bench's sequence, that step control reads 2.2% to 2.6% late at ss_cold and 7.5% to 8.2% late at ff_hot at code 00, so their access figures are that much pessimistic; rw itself was not run at 5 ps. The model bench's transistor run (500 ps with trtol 1) is within 0.87% of a 5 ps run at both corners, and its block runs, mc and replica_chain within 1% (doc/notes/step-control.md, runs of 2026-12-24).
 
 ### Read access by corner
 

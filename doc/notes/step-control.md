@@ -1,6 +1,6 @@
 # Transient step control
 
-ngspice limits the transient step to the fourth argument of `.tran` (or to the smaller of the print step and a fiftieth of the run when it is left out) and within that limit chooses the step by its truncation-error estimate, scaled by the option trtol (7 by default). On the edges that the benches time, the estimate lets the step grow too far: the whole-macro benches' limit of 500 ps moved the read-path deck's WL to SAE by up to 11% against a 5 ps run. Every timing figure that needs precision therefore comes from a deck whose step control was compared with a 5 ps run at ss_cold and ff_hot. The whole-macro benches keep the 500 ps limit, which their CPU time needs, and their error against a 5 ps run is stated beside their figures.
+ngspice limits the transient step to the fourth argument of `.tran` (or to the smaller of the print step and a fiftieth of the run when it is left out) and within that limit chooses the step by its truncation-error estimate, scaled by the option trtol (7 by default). On the edges that the benches time, the estimate lets the step grow too far: the whole-macro benches' limit of 500 ps moved the read-path deck's WL to SAE by up to 11% against a 5 ps run. Every timing figure that needs precision therefore comes from a deck whose step control was compared with a 5 ps run at ss_cold and ff_hot. The whole-macro benches keep the 500 ps limit, which their CPU time needs, and their error against a 5 ps run is stated beside their figures; wake adds trtol 1 since a long step flipped a bitcell in its solution (doc/notes/wake-step-flip.md).
 
 | Deck | Step control | Figures it times | Error against a 5 ps run, ss_cold / ff_hot |
 | --- | --- | --- | --- |
@@ -8,7 +8,8 @@ ngspice limits the transient step to the fourth argument of `.tran` (or to the s
 | benches/mc.sp | 10 ps limit | SAE delay at the four codes, the reference's SAE delay | at most 0.03% / 0.36% |
 | benches/model_readpath.sp (model bench's block runs) | 10 ps limit | CLK to WL, WL to SAE at the four codes, SAE to Q, bitline slope | at most 0.04% / 0.24% on the times, 0.45% / 0.84% on the slope |
 | benches/model_macro.sp (model bench's transistor run) | 500 ps limit, trtol 1 | access of each timed read | at most 0.87% / 0.87% |
-| rw, wake, active | 500 ps limit, default trtol | access, wake-up, currents | 2.2% to 6.7% / 7.1% to 8.6% late on the access, measured on the model bench's sequence (see below); rw itself was not run at 5 ps |
+| benches/wake.sp | 500 ps limit, trtol 1 (doc/notes/wake-step-flip.md) | wake-up, first access, retention, sleep current | not compared with a 5 ps run |
+| rw, active | 500 ps limit, default trtol | access, active current | 2.2% to 6.7% / 7.1% to 8.6% late on the access, measured on the model bench's sequence (see below); rw itself was not run at 5 ps |
 
 ## Short decks
 
@@ -28,7 +29,7 @@ At a 20 ps limit mc's SAE delay at ff_hot was 1.3% late at code 01, and at 50 ps
 
 ## Whole-macro runs
 
-A 5 ps run of rw's 1215 ns sequence would take about six hours, so the whole-macro step control was compared on the model bench's transistor run instead: the same macro netlist, header and kit cells, a write and a read of the same row and of another row at code 00 and again at code 11, 245 ns in all. The run folders were those that `signoff sim signoff/sram.toml model --corner ss_cold` and `--corner ff_hot` wrote on 2026-12-24 from commit 6700603 (drawn core extracted, switched trim rows). Copies of their macro deck were run by ngspice with only the `.tran` step limit and the trtol option changed, one thread each, and each read's access was measured by sram16x16.rw as the model bench measures it. "rw's control" is the 500 ps limit with ngspice's default trtol of 7, as rw, wake and active run; the model bench's own run adds trtol 1.
+A 5 ps run of rw's 1215 ns sequence would take about six hours, so the whole-macro step control was compared on the model bench's transistor run instead: the same macro netlist, header and kit cells, a write and a read of the same row and of another row at code 00 and again at code 11, 245 ns in all. The run folders were those that `signoff sim signoff/sram.toml model --corner ss_cold` and `--corner ff_hot` wrote on 2026-12-24 from commit 6700603 (drawn core extracted, switched trim rows). Copies of their macro deck were run by ngspice with only the `.tran` step limit and the trtol option changed, one thread each, and each read's access was measured by sram16x16.rw as the model bench measures it. "rw's control" is the 500 ps limit with ngspice's default trtol of 7, as rw and active run; the model bench's own run and wake add trtol 1.
 
 | Step control | ss_cold reads at 00 (same row, other row), 11 (same, other) (ns) | Largest error, ss_cold | ff_hot reads (ns) | Largest error, ff_hot | Time points | Wall time, one thread |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -38,5 +39,5 @@ A 5 ps run of rw's 1215 ns sequence would take about six hours, so the whole-mac
 | 500 ps, trtol 1 (model bench) | 2.7644, 2.6749, 2.2684, 2.1763 | +0.87% | 1.1122, 1.1017, 0.9203, 0.9071 | +0.87% | 2,358 / 2,299 | 4.4 min |
 | 500 ps, default trtol (rw's control) | 2.8186, 2.7403, 2.3880, 2.3064 | +6.71% | 1.1891, 1.1849, 0.9910, 0.9643 | +8.61% | 1,170 / 1,216 | 2.2 to 2.7 min |
 
-The model bench's transistor run is within 1% of the 5 ps run on every timed read at both corners, so its step control stands. rw's control makes every read late: at code 00, at which rw reads, by 2.2% and 2.6% at ss_cold and 7.5% and 8.2% at ff_hot, and at code 11 by 6.2% to 8.6%. The error lies on the safe side of the access limit. The whole-macro benches keep it, because trtol 1 doubles their time points (a rw run took 14 to 17 minutes in the closing CI run of commit 95f5c53), and their access figures are stated with this error beside them. The comparison was made on the model bench's sequence, not on rw's: rw's error is taken to be that of the model bench's code 00 reads under rw's control, which use the same circuit and the same kind of read.
+The model bench's transistor run is within 1% of the 5 ps run on every timed read at both corners, so its step control stands. rw's control makes every read late: at code 00, at which rw reads, by 2.2% and 2.6% at ss_cold and 7.5% and 8.2% at ff_hot, and at code 11 by 6.2% to 8.6%. The error lies on the safe side of the access limit. rw and active keep it, because trtol 1 doubles their time points (a rw run took 14 to 17 minutes in the closing CI run of commit 95f5c53), and their access figures are stated with this error beside them. The comparison was made on the model bench's sequence, not on rw's: rw's error is taken to be that of the model bench's code 00 reads under rw's control, which use the same circuit and the same kind of read.
 
