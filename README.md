@@ -35,49 +35,52 @@ root of 2M against a single replica bitline.
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the macro's pins, operation and timing. The table is build/signoff/sram/spec/table.md of the closing CI run (`bash .ci/run` in a clean clone of commit 95f5c53 with an empty HOME, which ran `signoff run` on every configuration in 37.2 minutes of wall time). The replica column, the reference replica bitline, the sense amplifiers, the column precharges and the write drivers are simulated from their extracted layouts, and every other cell from its schematic with estimated wire loads. signoff prints such rows as "on the schematic" because not every cell of the macro is drawn. All three configurations gave SIGNOFF PASS: signoff/sram.toml with its three planted faults caught, and signoff/replica_chain.toml and signoff/sense_amp.toml, the configurations of the drawn blocks, with their DRC, LVS and rows.
+The datasheet, doc/datasheet.md, gives the macro's pins, operation, timing and trim table. The table below is build/signoff/sram/spec/table.md of the closing CI run (`bash .ci/run` in a clean clone of commit 5aeab78 with an empty HOME, which ran `signoff run` on every configuration in 51.2 minutes of wall time). The replica column with its trim rows, the reference replica bitline, the sense amplifiers, the column precharges and the write drivers are simulated from their extracted layouts, and every other cell from its schematic with estimated wire loads. signoff prints such rows as "on the schematic" because not every cell of the macro is drawn. All three configurations gave SIGNOFF PASS: signoff/sram.toml with its three planted faults caught, and signoff/replica_chain.toml and signoff/sense_amp.toml, the configurations of the drawn blocks, with their DRC, LVS and rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bit errors on checkerboard and inverse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access time, clock to valid data, extracted core | at most 8 | 2.8202 | ns | ss_cold | 1.171 | 2.8202 | met on the schematic |
-| Read access time, stretch, extracted core | at most 5 | 2.8202 | ns | ss_cold | 1.171 | 2.8202 | met on the schematic (stretch) |
-| SAE delay sigma, four-stage dual replica bitline | no limit | 0.041048 | ns | ss_cold, sigma of 40 samples | 0.041048 | 0.041048 | measured on the schematic (stretch) |
-| SAE delay sigma, single replica bitline of equal rows (reference) | no limit | 0.074903 | ns | ss_cold, sigma of 40 samples | 0.074903 | 0.074903 | measured on the schematic (stretch) |
-| Smallest bitline differential at SAE firing across the mismatch run | at least 100 | 1496.6 | mV | ss_cold sample 8 | 1496.6 | 1501.2 | met on the schematic |
+| Read access time, clock to valid data, extracted core | at most 8 | 2.8484 | ns | ss_cold | 1.1837 | 2.8484 | met on the schematic |
+| Read access time, stretch, extracted core | at most 5 | 2.8484 | ns | ss_cold | 1.1837 | 2.8484 | met on the schematic (stretch) |
+| SAE delay sigma, four-stage dual replica bitline | no limit | 0.040712 | ns | ss_cold, sigma of 40 samples | 0.040712 | 0.040712 | measured on the schematic (stretch) |
+| SAE delay sigma, single replica bitline of equal rows (reference) | no limit | 0.080735 | ns | ss_cold, sigma of 40 samples | 0.080735 | 0.080735 | measured on the schematic (stretch) |
+| Smallest bitline differential at SAE firing across the mismatch run | at least 100 | 1498.6 | mV | ss_cold sample 13 | 1498.6 | 1501.9 | met on the schematic |
 | Read static noise margin, no mismatch, schematic | at least 120 | 303.05 | mV | sf_cold | 303.05 | 413.37 | met on the schematic |
-| Wake-up from enable to first correct read, 20 MHz clock | at most 250 | 200.78 | ns | ss_cold | 199.15 | 200.78 | met on the schematic |
+| Wake-up from enable to first correct read, 20 MHz clock | at most 250 | 200.72 | ns | ss_cold | 199.1 | 200.72 | met on the schematic |
 | Retained bits read wrong after sleep and wake-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current, 20 MHz, alternating read and write | at most 200 | 85.855 | uA | tt | 85.855 | 85.855 | met on the schematic |
-| Sleep supply current | at most 5 | 2.3892 | uA | ff_hot | 2.3892 | 2.3892 | met on the schematic |
+| Supply current, 20 MHz, alternating read and write | at most 200 | 87.253 | uA | tt | 87.253 | 87.253 | met on the schematic |
+| Sleep supply current | at most 5 | 2.343 | uA | ff_hot | 2.343 | 2.343 | met on the schematic |
 | Sense amplifier offset sigma | at most 10 | 8.6475 | mV | tt, sigma of 40 samples | 8.6475 | 8.6475 | met on the schematic (stretch) |
-| Real-number model against the transistors, read access time | at most 10 | 3.605 | % | fs_hot | 0.1052 | 3.605 | met on the schematic |
+| Real-number model against the transistors, read access time | at most 10 | 2.0453 | % | ss_cold | 1.3212 | 2.0453 | met on the schematic |
 | Self-checking bench of the wake-up sequencer and the macro model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack, slow Liberty corner, 5% derate | at least 0 | 2.4217 | ns | tt | 2.4217 | 2.4217 | met |
-| Hold slack, slow Liberty corner, 5% derate | at least 0 | 1.2272 | ns | tt | 1.2272 | 1.2272 | met |
-| Setup slack, fast Liberty corner, 5% derate | at least 0 | 6.9434 | ns | tt | 6.9434 | 6.9434 | met |
-| Hold slack, fast Liberty corner, 5% derate | at least 0 | 0.2533 | ns | tt | 0.2533 | 0.2533 | met |
-| Highest unaddressed wordline during an access, 10% of the lowest supply | at most 0.15 | 0.0064 | V | ff_hot | 0.0027 | 0.0064 | met on the schematic |
+| Setup slack, slow Liberty corner, 5% derate | at least 0 | 2.8696 | ns | tt | 2.8696 | 2.8696 | met |
+| Hold slack, slow Liberty corner, 5% derate | at least 0 | 1.2423 | ns | tt | 1.2423 | 1.2423 | met |
+| Setup slack, fast Liberty corner, 5% derate | at least 0 | 6.9973 | ns | tt | 6.9973 | 6.9973 | met |
+| Hold slack, fast Liberty corner, 5% derate | at least 0 | 0.2525 | ns | tt | 0.2525 | 0.2525 | met |
+| Highest unaddressed wordline during an access, 10% of the lowest supply | at most 0.15 | 0.0062 | V | ff_hot | 0.0028 | 0.0062 | met on the schematic |
 | Wrong reads of a stored 1 and a stored 0 across the mismatch run | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| Wrong reads across the mismatch run at the recommended trim code 11 | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| Smallest step of RWL to SAE between adjacent trim codes, half the chain's largest sigma at ss_cold | at least 20.4 | 78.852 | ps | ss_cold | 78.852 | 78.852 | met on the schematic |
+| Sequencer outputs outside the state table, wake-up and sleep entry on CLK edges 3 ns apart | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 
-The SAE sigma ratio (goal at most 0.7, budget 0.55 at 40 samples) is 0.548. The access time splits as below, worst over the reads that toggle every bit, from the same run.
+The SAE sigma ratio (goal at most 0.7, budget 0.55 at 40 samples) is 0.504. The access splits as below, from the same run. The code 00 columns are rw, worst over the reads that toggle every bit, reads in the cycle after a write included. The code 11 column is the recommended trim code, from the model bench's transistor run (the worse of two reads, each right after a write), and the model errors are the model bench's at each code.
 
-| Corner | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Model access (ns) | Model error (%) |
+| Corner | rw access, code 00 (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Access, code 11 (ns) | Model error, code 00 / 11 (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.53 | 0.49 | 0.69 | 0.35 | 1.538 | 0.29 |
-| ss_cold | 2.82 | 0.87 | 1.33 | 0.62 | 2.831 | 0.45 |
-| ff_hot | 1.17 | 0.40 | 0.51 | 0.25 | 1.149 | 2.34 |
-| sf_cold | 2.35 | 0.79 | 0.98 | 0.57 | 2.378 | 0.11 |
-| fs_hot | 2.24 | 0.72 | 1.07 | 0.45 | 2.316 | 3.61 |
+| tt | 1.54 | 0.50 | 0.71 | 0.34 | 1.19 | 1.12 / 1.47 |
+| ss_cold | 2.85 | 0.87 | 1.34 | 0.64 | 2.27 | 1.28 / 2.05 |
+| ff_hot | 1.18 | 0.40 | 0.53 | 0.26 | 0.92 | 1.06 / 1.34 |
+| sf_cold | 2.36 | 0.79 | 0.99 | 0.58 | 1.90 | 1.78 / 1.93 |
+| fs_hot | 2.29 | 0.72 | 1.12 | 0.45 | 1.78 | 1.03 / 1.32 |
 
-The model's error is taken against the model bench's own transistor run of one write and two reads (doc/notes/model-agreement.md), not against rw.
+rw's access carries the error of its step control (500 ps limit, default trtol): against a 5 ps run on the model bench's sequence it reads 2.2% to 2.6% late at ss_cold and 7.5% to 8.2% late at ff_hot at code 00, so its figures are pessimistic by about that much; rw itself was not run at 5 ps (doc/notes/step-control.md). The model bench's transistor run, which gives the code 11 column and the model errors, is within 0.87% of a 5 ps run at both corners. The model's error is taken against that run (doc/notes/model-agreement.md), not against rw.
 
 | Drawn block | Configuration | Row | Worst (extracted) | Verdict |
 | --- | --- | --- | --- | --- |
-| replica_column, replica_reference and their leaves, precharge, write_driver, sense_amp | signoff/replica_chain.toml | RWL to SAE at most 1.4 ns | 1.365 ns at ss_cold | SIGNOFF PASS |
+| replica_column (with its trim rows and trim switches), replica_reference and their leaves, precharge, write_driver, sense_amp | signoff/replica_chain.toml | RWL to SAE at most 1.4 ns at code 00 | 1.394 ns at ss_cold | SIGNOFF PASS |
 | sense_amp | signoff/sense_amp.toml | offset sigma at most 10 mV, 40 samples | 8.67 mV at ff_hot | SIGNOFF PASS |
 
 | Planted fault | Patch | Caught by |
@@ -89,11 +92,11 @@ The model's error is taken against the model bench's own transistor run of one w
 
 ![read access at tt](doc/read_tt.png) ![read butterfly at tt](doc/butterfly_tt.png)
 
-The two plots were drawn by doc/plots.py from the tt waveforms of the closing CI run of commit 60822ee, whose rw and snm benches and circuits are those of 95f5c53; `make plots` draws them anew. The layout views below were drawn by doc/layout_png.py (`make layout-plots`) from the GDS of signoff's extraction.
+The read was drawn by doc/plots.py from the tt waveforms of the closing CI run of commit 5aeab78, and the butterfly from the tt run of commit 60822ee, whose snm bench and bitcell are unchanged and gave the same SNM in the run of 5aeab78; `make plots` draws both anew. The layout views below were drawn by doc/layout_png.py (`make layout-plots`) from the GDS of signoff's extraction.
 
 ![sense amplifier](doc/layout_sense_amp.png) ![replica column](doc/layout_replica_column.png) ![reference replica bitline](doc/layout_replica_reference.png)
 
-signoff/pending lists what is not met: the CI run's wall time (37.2 minutes against an aim of 30), the trim codes' small effect on the SAE delay, the sequencer's slow HDR_MAIN_N edge, and the drawn sense amplifier's mean offset. Runs outside CI (the trim sweep, the access sweep, the read path under mismatch, setup and hold, the 300-sample mismatch run, the rows-only share, the range crossings, the capacitance split and the write check) are recorded in doc/notes/ and the datasheet.
+signoff/pending lists what is not met: the CI run's wall time (51.2 minutes against an aim of 30), the memory of a whole-macro run (a tool item: 3.1 GB each, from the kit parameters that signoff's header includes, so the Makefile runs at most six at once), and the drawn sense amplifier's mean offset. Runs outside CI (the trim sweep, the access sweep, the read path under mismatch, setup and hold, the 300-sample mismatch run, the rows-only share, the range crossings, the capacitance split, the write check and the step-control comparisons) are recorded in doc/notes/ and the datasheet; the access sweep, the read path under mismatch and setup and hold were run on the earlier replica column and have not been run again.
 
 ## Tools
 

@@ -87,7 +87,7 @@ The read access t_access runs from CLK at 50% to the last Q bit at 50%. It split
 
 ![a read at tt](read_tt.png)
 
-The plot is one read of the rw bench at tt, drawn by doc/plots.py (`make plots`) from the waveforms of the closing CI run of commit 60822ee (drawn core extracted). The rw bench and every circuit it runs are the same in commit 95f5c53, whose run gave the same access time to 0.1 ps.
+The plot is one read of the rw bench at tt, drawn by doc/plots.py from the waveforms of the closing CI run of commit 5aeab78 (drawn core extracted; `make plots` draws it anew from a fresh run).
 
 ### Wake-up and sleep entry
 
@@ -116,15 +116,17 @@ Every figure below names its run. The replica column, the reference replica bitl
 
 ### Read access by corner
 
-From the closing CI run of commit 95f5c53 (`signoff run signoff/sram.toml`, bench rw: all 16 rows written and read in both passes of a checkerboard at a 15 ns cycle, Q loaded by a kit flop and 10 fF), on transistors with the drawn core extracted. The access is the worst over the reads that toggle every bit.
+From the closing CI run of commit 5aeab78 (`signoff run signoff/sram.toml`), on transistors with the drawn core extracted. The access at code 00 is bench rw: all 16 rows written and read in both passes of a checkerboard at a 15 ns cycle, with reads in the cycle after a write of the same row and of another, Q loaded by a kit flop and 10 fF; the access is the worst over the reads that toggle every bit. The access at the recommended code 11 is the model bench's transistor run: the worse of its two reads at code 11, each in the cycle after a write (the row just written, and another row), every bit of Q moving.
 
-| Corner | Process, VDD, temperature | Access (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) |
-| --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.8 V, 25 C | 1.53 | 0.49 | 0.69 | 0.35 |
-| ss_cold | ss, 1.5 V, -40 C, high R and C | 2.82 | 0.87 | 1.33 | 0.62 |
-| ff_hot | ff, 1.95 V, 85 C, low R and C | 1.17 | 0.40 | 0.51 | 0.25 |
-| sf_cold | sf, 1.5 V, -40 C | 2.35 | 0.79 | 0.98 | 0.57 |
-| fs_hot | fs, 1.5 V, 85 C | 2.24 | 0.72 | 1.07 | 0.45 |
+| Corner | Process, VDD, temperature | Access, code 00 (ns) | CLK to WL (ns) | WL to SAE (ns) | SAE to Q (ns) | Access, code 11 (ns) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | tt, 1.8 V, 25 C | 1.54 | 0.50 | 0.71 | 0.34 | 1.19 |
+| ss_cold | ss, 1.5 V, -40 C, high R and C | 2.85 | 0.87 | 1.34 | 0.64 | 2.27 |
+| ff_hot | ff, 1.95 V, 85 C, low R and C | 1.18 | 0.40 | 0.53 | 0.26 | 0.92 |
+| sf_cold | sf, 1.5 V, -40 C | 2.36 | 0.79 | 0.99 | 0.58 | 1.90 |
+| fs_hot | fs, 1.5 V, 85 C | 2.29 | 0.72 | 1.12 | 0.45 | 1.78 |
+
+rw's figures carry the error of its step control (500 ps limit, default trtol): measured against a 5 ps run on the model bench's sequence, it reads 2.2% to 2.6% late at ss_cold and 7.5% to 8.2% late at ff_hot at code 00, so the code 00 column is pessimistic by about 0.07 ns at ss_cold and 0.09 ns at ff_hot (doc/notes/step-control.md; rw itself was not run at 5 ps). The code 11 column comes from a run within 0.87% of a 5 ps run at both corners. At code 00 the same converged run gives 2.76 ns at ss_cold and 1.11 ns at ff_hot.
 
 The specification's limit is 8 ns (stretch 5 ns) at every corner.
 
@@ -177,13 +179,15 @@ The input latches close on the clock edge, so every latched input needs a hold o
 
 ### Wake-up
 
-From the closing CI run of commit 95f5c53 (bench wake, transistors, drawn core extracted): wake-up from the edge after which EN rises to the first correct read.
+From the closing CI run of commit 5aeab78 (bench wake, transistors, drawn core extracted, 500 ps step limit with trtol 1): wake-up from the edge after which EN rises to the first correct read. The bench writes four rows, sleeps for 12 cycles with TRIM moved to 11 and back while asleep, wakes at 20 MHz and reads the four rows back at code 00.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
-| Wake-up (ns) | 199.5 | 200.8 | 199.1 | 200.3 | 200.2 |
-| First read's access (ns) | 1.53 | 2.81 | 1.17 | 2.34 | 2.24 |
+| Wake-up (ns) | 199.5 | 200.7 | 199.1 | 200.2 | 200.2 |
+| First read's access (ns) | 1.46 | 2.75 | 1.11 | 2.20 | 2.24 |
 | Retained bits read wrong | 0 | 0 | 0 | 0 | 0 |
+
+The first closing CI run of this release (commit f4e884e) ran the wake bench with the default trtol and read row 15 wrong at fs_hot: a 1.5 ns step in the wake-up ramp flipped the row in the simulator's solution while its wordline stayed at 0 V. Runs of the same deck with trtol 1 and with a 50 ps limit kept every bit (doc/notes/wake-step-flip.md), and the bench now runs with trtol 1. The first read's access here is therefore about 0.07 ns shorter than rw's at the same corner, which runs with the default trtol.
 
 The specification's limit is 250 ns with a 20 MHz clock.
 
@@ -224,16 +228,19 @@ A per-die trim search is not part of this release. On a 16-row bitline the bitli
 
 ## Supply current
 
-From the closing CI run of commit 95f5c53, on transistors with the drawn core extracted. The active current is the macro's VDD current at 20 MHz with reads and writes alternating (bench active, tt). The sleep current is the macro's own VDD current in sleep with the clock running, averaged over whole clock cycles after VVDD has settled (bench wake).
+From the closing CI run of commit 5aeab78, on transistors with the drawn core extracted. The active current is the macro's VDD current at 20 MHz with reads and writes alternating (bench active, tt). The sleep current is the macro's own VDD current in sleep with the clock running, averaged over whole clock cycles after VVDD has settled (bench wake), at code 00 from 800 to 950 ns and at code 11 from 1000 to 1100 ns of the same sleep.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Active, 20 MHz (uA) | 85.9 | | | | | 200 at tt |
-| Sleep (uA) | 0.150 | 0.123 | 2.39 | 0.121 | 1.80 | 5 at ff_hot |
+| Active, 20 MHz (uA) | 87.3 | | | | | 200 at tt |
+| Sleep, code 00 (uA) | 0.168 | 0.122 | 2.34 | 0.116 | 1.65 | 5 at ff_hot |
+| Sleep, code 11 (uA) | 0.168 | 0.123 | 2.35 | 0.118 | 1.66 | 5 at ff_hot |
+
+The trim code moves the sleep current by at most 0.4%: every trim row conducts only while its stage wordline is high, and the stage wordlines are held low through sleep.
 
 ## Noise margin
 
-Read static noise margin without mismatch, bitcell schematic at WL = BL = VDD (bench snm, closing CI run of commit 95f5c53). The specification's limit is 120 mV at every corner.
+Read static noise margin without mismatch, bitcell schematic at WL = BL = VDD (bench snm, closing CI run of commit 5aeab78). The specification's limit is 120 mV at every corner.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -241,7 +248,7 @@ Read static noise margin without mismatch, bitcell schematic at WL = BL = VDD (b
 
 ![read butterfly at tt](butterfly_tt.png)
 
-The butterfly is the tt run of the snm bench in the closing CI run of commit 60822ee, drawn by doc/plots.py; the run of commit 95f5c53 gave the same SNM.
+The butterfly is the tt run of the snm bench in the closing CI run of commit 60822ee, drawn by doc/plots.py; the run of commit 5aeab78 gave the same SNM.
 
 The sense amplifier's offset sigma is 8.65 mV over 40 samples at tt (bench offset, the same run; limit 10 mV), and 8.16 to 8.67 mV at tt, ss_cold and ff_hot in signoff/sense_amp.toml. Its mean offset is 1.9 mV at tt and 10.3 mV at ss_cold, from SAEB coupling in the drawn cell. No read depends on it, since the bitlines reach full swing before SAE.
 
@@ -258,15 +265,19 @@ model/sram16x16.sv is a SystemVerilog model of the macro with its pins, its stor
 | SA_OFFSET | V | offset staircase of one sense amplifier, magnitude |
 | T_SAE_Q_RISE, T_SAE_Q_FALL | ns | read-path deck, SAE to the slowest rising and falling Q, each into a kit flop and 10 fF |
 
-The model bench compares the model with the macro on transistors over one write and two reads that move every bit of Q (doc/notes/model-agreement.md). The figures below are from the model bench in the closing CI run of commit 95f5c53 (drawn core extracted); the limit of the error is 10%.
+The model bench compares the model with the macro on transistors over writes each followed by a read, at code 00 and at code 11, every read moving every bit of Q (doc/notes/model-agreement.md), and holds the worse of the two codes' errors to the limit of 10%. Its transistor run is within 0.87% of a 5 ps run (doc/notes/step-control.md). The figures below are from the model bench in the closing CI run of commit 5aeab78 (drawn core extracted).
 
-| Corner | Model access (ns) | Transistors (ns) | Error (%) |
-| --- | --- | --- | --- |
-| tt | 1.538 | 1.534 | 0.29 |
-| ss_cold | 2.831 | 2.837 | 0.45 |
-| ff_hot | 1.149 | 1.177 | 2.34 |
-| sf_cold | 2.378 | 2.379 | 0.11 |
-| fs_hot | 2.316 | 2.235 | 3.61 |
+| Corner | Code 00: model / transistors (ns) | Error (%) | Code 11: model / transistors (ns) | Error (%) |
+| --- | --- | --- | --- | --- |
+| tt | 1.445 / 1.460 | 1.12 | 1.172 / 1.190 | 1.47 |
+| ss_cold | 2.729 / 2.764 | 1.28 | 2.222 / 2.268 | 2.05 |
+| ff_hot | 1.101 / 1.112 | 1.06 | 0.908 / 0.920 | 1.34 |
+| sf_cold | 2.176 / 2.216 | 1.78 | 1.860 / 1.897 | 1.93 |
+| fs_hot | 2.218 / 2.241 | 1.03 | 1.754 / 1.778 | 1.32 |
+
+The model is a little fast everywhere, because its SAE to Q comes from plain reads and every timed read of the transistor run follows a write (about 16 ps at ss_cold, see Read access by corner).
+
+The bench writes one parameter set for each corner it runs, left in that corner's run folder as model_parameters_<corner>.svh (build/signoff/sram/spec/model/<corner>/). **A parameter set holds only at its own corner**: the model has no supply or temperature dependence of its own, so a set used at another corner gives that corner's timing wrongly. No set is given for points between the corners.
 
 The logic bench (benches/logic_tb.sv, doc/notes/logic-bench.md) checks the model's function, wake-up staging, refused accesses, sleep entry with an access in flight, EN low for one, two and three edges, retention, RST_N and a March C- over all 256 bits, with the budgets as its timing.
 

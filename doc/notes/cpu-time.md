@@ -37,3 +37,22 @@ The model bench and its planted fault added about 25 CPU minutes and most of the
 ## rw with reads right after writes
 
 The rw sequence now reads five rows in the cycle after a write in each pass (Reads right after writes). It keeps the 64 accesses, the 15 ns cycle and the 1215 ns of simulated time, so its cost is unchanged. Run by `/usr/bin/time -v signoff sim signoff/sram.toml rw --corner ss_cold` and `--corner tt`, two at once on 2026-12-24 (commit 5caea7b, drawn core extracted), ngspice took 824 s of CPU at ss_cold and 797 s at tt, and each held 3.17 to 3.18 GB at its largest. The memory is explained in Memory of the whole-macro runs.
+
+## Closing CI run of commit 5aeab78
+
+`bash .ci/run` in a clean clone with an empty HOME took 51.2 minutes of wall time and 234 CPU minutes on the 8-core machine (under /usr/bin/time -v, 2026-12-24), and gave SIGNOFF PASS on all three configurations. The macro's spec check took 2218 s (37.0 minutes) and its faults check 845 s (14.1 minutes). Per-run times below are read from the run folders' file times, so they include the load of up to eight simulations on eight cores.
+
+| Bench | Runs | Per run | In CI |
+| --- | --- | --- | --- |
+| rw | 5 | 11.2 to 13.1 min | 60.2 min |
+| wake, trtol 1 | 5 | 7.6 to 8.5 min | 40.4 min |
+| mc, four codes in one transient, 10 ps limit | 40 | 1.0 to 1.3 min | 46.7 min |
+| model, 10 ps block runs and the transistor run at trtol 1 | 5 | 4.9 to 6.3 min | 26.6 min |
+| sequencer, edges 3 ns apart | 2 | 6.4 to 6.8 min | 13.2 min |
+| active | 1 | 4.0 min | 4.0 min |
+| offset | 40 | about 5 s | 3.3 min |
+| flow, replica_chain (trim step), logic, snm | 8 | up to 56 s | 1.7 min |
+| model under the planted SAE wire fault | 5 | 4.5 to 5.1 min | 24.2 min |
+
+Against the run of commit 95f5c53 (37.2 minutes), the work of this release added 28 CPU minutes (234 against 206): mc runs all four trim codes in each sample at a 10 ps limit (46.7 against 44.6 minutes, though each sample times four codes where it timed one), the model bench's block runs moved from 500 ps to 10 ps and its transistor run to trtol 1 (26.6 against 12.3 minutes, and the same again under the planted fault), the sequencer bench holds the sequencer_states row, and wake runs with trtol 1. The first closing CI run of this release (commit f4e884e, wake with the default trtol) took 51.0 minutes. The aim of 30 minutes is missed by 21 minutes and stands in signoff/pending as ci_wall_time: at most six whole-macro runs of 3.1 GB fit at once, so the check's 196 CPU minutes cannot take less than about 33 minutes of wall time, and the faults check reruns the model bench at five corners.
+
