@@ -187,7 +187,7 @@ From the closing CI run of commit 5aeab78 (bench wake, transistors, drawn core e
 | First read's access (ns) | 1.46 | 2.75 | 1.11 | 2.20 | 2.24 |
 | Retained bits read wrong | 0 | 0 | 0 | 0 | 0 |
 
-The first closing CI run of this release (commit f4e884e) ran the wake bench with the default trtol and read row 15 wrong at fs_hot: a 1.5 ns step in the wake-up ramp flipped the row in the simulator's solution while its wordline stayed at 0 V. Runs of the same deck with trtol 1 and with a 50 ps limit kept every bit (doc/notes/wake-step-flip.md), and the bench now runs with trtol 1. The first read's access here is therefore about 0.07 ns shorter than rw's at the same corner, which runs with the default trtol.
+The first closing CI run of this release (commit f4e884e) ran the wake bench with the default trtol and read row 15 wrong at fs_hot: a 1.5 ns step in the wake-up ramp flipped the row in the simulator's solution while its wordline stayed at 0 V. Runs of the same deck with trtol 1 and with a 50 ps limit kept every bit (doc/notes/wake-step-flip.md), and the bench now runs with trtol 1. The first read's access here is 0.05 to 0.16 ns shorter than rw's access at the same corner: rw's figure is the worst of many reads, reads right after writes among them, and rw runs with the default trtol, which reads late.
 
 The specification's limit is 250 ns with a 20 MHz clock.
 
@@ -236,7 +236,7 @@ From the closing CI run of commit 5aeab78, on transistors with the drawn core ex
 | Sleep, code 00 (uA) | 0.168 | 0.122 | 2.34 | 0.116 | 1.65 | 5 at ff_hot |
 | Sleep, code 11 (uA) | 0.168 | 0.123 | 2.35 | 0.118 | 1.66 | 5 at ff_hot |
 
-The trim code moves the sleep current by at most 0.4%: every trim row conducts only while its stage wordline is high, and the stage wordlines are held low through sleep.
+The trim code moves the sleep current by at most 1.1% (sf_cold, 0.116 to 0.118 uA): every trim row conducts only while its stage wordline is high, and the stage wordlines are held low through sleep.
 
 ## Noise margin
 

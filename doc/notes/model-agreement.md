@@ -23,6 +23,6 @@ The limit is 10%, and the worse error is 2.05% at ss_cold at code 11, within the
 3. Neither the header in series with VVDD, nor the whole 16 by 16 array with all 16 columns and output latches, nor bitline pairs held as after a read on the other sense amplifiers moved any block figure by more than 2 ps at ff_hot.
 4. The difference was the step limit. The macro benches limit the transient step to 500 ps to keep their CPU time, and the block decks had 5 ps. At ff_hot the same read-path deck gave 0.487 ns WL to SAE at 5 ps and 0.512 ns at 500 ps, against 0.518 ns in the macro. The block deck was then run with the macro's settings (`tran 25p ... 0 500p`).
 
-5. That matched the block deck to the macro's error rather than removing it, and at ss_cold the trim codes' WL to SAE read 1.30, 1.34, 1.38 and 1.40 ns, a step of the wrong sign. Both runs were then compared with a 5 ps run (doc/notes/step-control.md): the block deck now runs at a 10 ps limit (within 0.24% on its times) and the macro's transistor run at 500 ps with trtol 1 (within 0.87%), so the model's error above is the model's own and not the simulator's.
+5. That matched the block deck to the macro's error rather than removing it, and at ss_cold the trim codes' WL to SAE read 1.30, 1.34, 1.38 and 1.40 ns, a step of the wrong sign. Both runs were then compared with a 5 ps run (doc/notes/step-control.md): the block deck now runs at a 10 ps limit (within 0.24% on its times) and the macro's transistor run at 500 ps with trtol 1 (within 0.87%), so at most about 0.9 points of the error above can come from the transistor run's step.
 
 The whole-macro benches rw and active keep the default trtol, which reads 2.2% to 2.6% late at ss_cold and 7.5% to 8.2% late at ff_hot; the model is held to the model bench's converged transistor run, not to rw.
