@@ -255,3 +255,9 @@ stands in ``signoff/pending``.
        Exchanging the two series pmos reverses the history rather than removing it (a read after a read 24 ps
        slower, extracted), so the cell is unchanged, and the datasheet states the 16 ps penalty at ss_cold.
      - ``rw`` at every corner; ``model`` at every corner.
+   * - 35
+     - The sleep currents lacked their clock rate and cell view; the README gave the theory's MDRBD spread
+       factor as the macro's.
+     - minor
+     - Stated 20 MHz and the kit netlists' missing layout capacitance; gave both factors.
+     - Wording only; no run.

@@ -5,8 +5,9 @@ multiplexing. It holds the power sequencer's program and trim words of a power-m
 supply VDD (1.5 V to 1.95 V, nominal 1.8 V, -40 C to 85 C), keeps them through sleep, and reads correctly from the
 first access after wake-up. The sense amplifiers are fired by a four-stage multi-stage dual replica bitline (MDRBD)
 chain, after "Multi-stage dual replica bit-line delay technique for process-variation-robust timing of low voltage
-SRAM sense amplifier" (Tan et al., Section 3), which narrows the spread of the sense-enable delay by about the square
-root of 2M against a single replica bitline.
+SRAM sense amplifier" (Tan et al., Section 3), which narrows the spread of the sense-enable delay against a single
+replica bitline by the square root of 2M (2.83 for four stages) in theory, and by about 2 in this macro (sigma ratio
+0.504 at ss_cold, 40 samples).
 
 ```
  A[3:0] CEN WEN D[15:0]        CLK    EN   RST_N          TRIM[1:0]

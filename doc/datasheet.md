@@ -228,13 +228,15 @@ A per-die trim search is not part of this release. On a 16-row bitline the bitli
 
 ## Supply current
 
-From the closing CI run of commit 5aeab78, on transistors with the drawn core extracted. The active current is the macro's VDD current at 20 MHz with reads and writes alternating (bench active, tt). The sleep current is the macro's own VDD current in sleep with the clock running, averaged over whole clock cycles after VVDD has settled (bench wake), at code 00 from 800 to 950 ns and at code 11 from 1000 to 1100 ns of the same sleep.
+From the closing CI run of commit 5aeab78, on transistors with the drawn core extracted. The active current is the macro's VDD current at 20 MHz with reads and writes alternating (bench active, tt). The sleep current is the macro's own VDD current in sleep with the clock running at 20 MHz, averaged over whole clock cycles after VVDD has settled (bench wake), at code 00 from 800 to 950 ns and at code 11 from 1000 to 1100 ns of the same sleep.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | Active, 20 MHz (uA) | 87.3 | | | | | 200 at tt |
 | Sleep, code 00 (uA) | 0.168 | 0.122 | 2.34 | 0.116 | 1.65 | 5 at ff_hot |
 | Sleep, code 11 (uA) | 0.168 | 0.123 | 2.35 | 0.118 | 1.66 | 5 at ff_hot |
+
+These figures are low at tt and the cold corners, where the sequencer's clock draws most of the sleep current. The sequencer's kit cells are simulated from the kit's SPICE netlists, which carry no layout capacitance.
 
 The trim code moves the sleep current by at most 1.1% (sf_cold, 0.116 to 0.118 uA): every trim row conducts only while its stage wordline is high, and the stage wordlines are held low through sleep.
 
